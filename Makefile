@@ -1,0 +1,50 @@
+# distia build
+
+CELLS := bias_gm inbias cgstage ota capfb pseudores buffer
+BENCHES := ac noise swing idle pulse loop startup rd
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist sim test unit signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# Netlist one schematic. xschem needs a .xschem folder in HOME, so give it one of its own.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/home/.xschem build/netlist
+	@echo "netlist $*"
+	@HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1 \
+	  || { cat build/netlist/$*.log; exit 1; }
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Type out the capacitor array
+xschem/capfb.sch: xschem/capfb.py
+	python3 xschem/capfb.py > $@
+
+# Run every bench at tt and print the results table
+sim: netlist
+	@for bench in $(BENCHES); do \
+	  echo "== bench $$bench at tt"; \
+	  signoff sim signoff/distia.toml $$bench --corner tt || exit 1; \
+	done
+
+# Run the measurement tests, then the sign-off on every configuration
+test: netlist unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+* distia transimpedance bench
+
+.include ../netlist/distia.spice
+.include photodiode.spice
+
+* Supply and load
+vdd vdd 0 dc {vdd} ac 0
+xdut vdd 0 in out distia
+cload out 0 2p
+
+* Photodiode and photocurrent, pulled out of IN
+xdiode in 0 photodiode
+iph in 0 dc 0 ac 1
+
+.options method=gear reltol=1e-4
+.control
+* Sweep in the dark
+ac dec 40 1 10meg
+wrdata ac_dark.txt v(out)
+
+* Sweep with 10 nA of DC light
+alter @iph[dc] = 10e-9
+ac dec 40 1 10meg
+wrdata ac_light.txt v(out)
+
+* Measure the gain from VDD to OUT
+alter @iph[dc] = 0
+alter @iph[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 1e3 1e3
+let vdd_gain = mag(v(out))
+print vdd_gain
+.endc
+.end

@@ -1,0 +1,22 @@
+* input stage fixture
+.include ../../build/netlist/bias_gm.sub.spice
+.include ../../build/netlist/inbias.sub.spice
+.include ../../build/netlist/cgstage.sub.spice
+
+* supplies, one for each cell
+VSUPB vddb 0 {vdd}
+VSUPC vddc 0 {vdd}
+VSUPF vddf 0 {vdd}
+
+* bias lines from the constant-gm core, so the corners track as on the chip
+XBIAS vddf 0 vbn vbp bias_gm
+
+* photodiode model
+CPD in 0 1p
+IDARK in 0 100p
+IPH in 0 0 AC 1
+
+* input stage
+XINB vddb 0 vbn vbp in vcg vrd replica sense inbias
+XCG vddc 0 in vcg vrd vbn d dl cgstage
+CDL dl 0 0.2p

@@ -1,0 +1,24 @@
+* distia idle bench
+
+.include ../netlist/distia.spice
+.include photodiode.spice
+
+* Supply and load
+vdd vdd 0 {vdd}
+xdut vdd 0 in out distia
+cload out 0 2p
+
+* Photodiode in the dark
+xdiode in 0 photodiode
+
+.options method=gear reltol=1e-4
+.control
+* Average the supply current and OUT over the second millisecond
+tran 2u 2m
+meas tran idd avg i(vdd) from=1m to=2m
+meas tran vout avg v(out) from=1m to=2m
+let idd_ua = -idd * 1e6
+let vout_q_mv = vout * 1e3
+print idd_ua vout_q_mv
+.endc
+.end

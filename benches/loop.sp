@@ -1,0 +1,60 @@
+* distia loop gain bench
+
+.include photodiode.spice
+
+* Supply, photodiode and load
+vdd vdd 0 {vdd}
+xdiode in 0 photodiode
+iph in 0 dc 0
+cload out 0 2p
+
+* Wire the leaves as the top level does, with each loop broken at a MOS gate.
+* A 1 GH inductor closes the loop at DC, so the operating point is unchanged,
+* and the AC test source drives the gate through 1 F.
+xbias vdd 0 vbn vbp bias_gm
+xinbias vdd 0 vbn vbp in vcg vrd replica sense inbias
+xcg vdd 0 in vcg vrd vbn d dl cgstage
+xota vdd 0 dl inn ao vbn ota
+xcap vdd ao fb capfb
+xpseudo ao fb pseudores
+xbuf vdd 0 ao out vbn buffer
+
+* Servo loop break, REPLICA to SENSE
+lservo replica sense 1e9
+cservo sense inject_servo 1
+vservo inject_servo 0 dc 0 ac 0
+
+* OTA loop break, FB to INN, with a meter for the DC current into INN
+vleak fb leak 0
+lota leak inn 1e9
+cota inn inject_ota 1
+vota inject_ota 0 dc 0 ac 1
+
+* Wire loads of the top level on the nets that the loops cross
+cw_vbn vbn 0 20f
+cw_vrd vrd vdd 5f
+cw_d d 0 3f
+cw_dl dl 0 5f
+cw_fb fb 0 10f
+cw_ao ao 0 8f
+
+.options method=gear reltol=1e-4
+.control
+* Read the DC current into the OTA's FB input
+op
+let fb_leak_pa = abs(i(vleak)) * 1e12
+print fb_leak_pa
+
+* Break the OTA loop
+ac dec 40 0.1 100meg
+let loop_ota = -v(fb) / v(inn)
+wrdata loop_ota.txt loop_ota
+
+* Break the servo loop
+alter @vota[acmag] = 0
+alter @vservo[acmag] = 1
+ac dec 40 0.01 100meg
+let loop_servo = -v(replica) / v(sense)
+wrdata loop_servo.txt loop_servo
+.endc
+.end

@@ -1,0 +1,26 @@
+* distia pulsed light bench
+
+.include ../netlist/distia.spice
+.include photodiode.spice
+
+* Supply and load
+vdd vdd 0 {vdd}
+xdut vdd 0 in out distia
+cload out 0 2p
+
+* Photodiode under 10 nA of DC light, stepped up by 0.5 nA and then by 1 nA, 2 us edges
+xdiode in 0 photodiode
+iph in 0 dc 10n pwl(0 10n 200u 10n 202u 10.5n 400u 10.5n 402u 11n 600u 11n)
+
+.options method=gear reltol=1e-4
+.control
+* Settle each step and take the difference over 0.5 nA
+tran 0.5u 600u
+meas tran v_base avg v(out) from=150u to=200u
+meas tran v_half avg v(out) from=350u to=400u
+meas tran v_full avg v(out) from=550u to=600u
+let zt_mohm = (v_half - v_full) / 0.5e-9 / 1e6
+let zt_first_mohm = (v_base - v_half) / 0.5e-9 / 1e6
+print zt_mohm zt_first_mohm
+.endc
+.end

@@ -1,0 +1,51 @@
+* distia input stage replica bench
+
+.include photodiode.spice
+
+* Supply and photodiode
+vdd vdd 0 {vdd}
+xdiode in 0 photodiode
+iph in 0 dc 0
+
+* Wire the bias and input stage as the top level does, with a meter on the sink current
+xbias vdd 0 vbn vbp bias_gm
+xinbias vdd 0 vbn vbp sink vcg vrd replica replica inbias
+vsink in sink 0
+xcg vdd 0 in vcg vrd vbn d dl cgstage
+
+* Load DL as the OTA's input does
+cw_dl dl 0 5f
+
+.param step=0.2n
+.control
+* Take Rd's DC resistance and its drop in the dark
+op
+let rd_current = i(vsink) + 100e-12
+let drop = v(vdd) - v(d)
+let r_dc = drop / rd_current
+set r_dc = $&r_dc
+let vd = v(d)
+set vd_dark = $&vd
+let rd_drop_mv = drop * 1e3
+let m1_vds_mv = (v(d) - v(in)) * 1e3
+let vrd_mv = v(vrd) * 1e3
+let in_mv = v(in) * 1e3
+let dl_mv = v(dl) * 1e3
+print rd_drop_mv m1_vds_mv vrd_mv in_mv dl_mv
+
+* Take Rd's small-signal resistance from a small light step
+alter @iph[dc] = 0.2e-9
+op
+let r_small = ($vd_dark - v(d)) / 0.2e-9
+let rd_ratio = r_small / $r_dc
+let rd_mohm = $r_dc / 1e6
+print rd_mohm rd_ratio
+
+* Check Rd with 10 nA of DC light
+alter @iph[dc] = 10e-9
+op
+let m1_vds_light_mv = (v(d) - v(in)) * 1e3
+let rd_drop_light_mv = (v(vdd) - v(d)) * 1e3
+print m1_vds_light_mv rd_drop_light_mv
+.endc
+.end

@@ -1,0 +1,63 @@
+* distia start-up bench
+
+.include ../netlist/distia.spice
+.include photodiode.spice
+
+* Supply ramp from 0 V. The DC value serves the operating point, the ramp the transient.
+.param tramp=1e-3
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+xdut vdd 0 in out distia
+cload out 0 2p
+xdiode in 0 photodiode
+
+.options method=gear reltol=1e-4
+.control
+* Take the running core's level from the operating point
+op
+let degen_op = v(xdut.xbias.degen)
+print degen_op
+set degen_op = $&degen_op
+
+* Ramp the supply from 0 V and run to tramp + 1 ms
+let ramp = @vdd[pwl]
+let tramp = ramp[2]
+let run_end = tramp + 1e-3
+let step = tramp / 200
+if step > 1e-6
+  let step = 1e-6
+end
+set tramp = $&tramp
+set run_end = $&run_end
+tran $&step $&run_end uic
+
+* Find the last time the core current leaves the 10 % band after 90 % of the supply
+let t90 = 0.9 * $tramp
+let t_low = t90
+let t_high = t90
+let upper = 1.1 * $degen_op
+let lower = 0.9 * $degen_op
+meas tran t_low when v(xdut.xbias.degen)=$&lower cross=last
+meas tran t_high when v(xdut.xbias.degen)=$&upper cross=last
+let settle = t_low
+if t_high > t_low
+  let settle = t_high
+end
+let settle = settle - t90
+if settle < 0
+  let settle = 0
+end
+
+* Judge the end against the operating point and the floor, half of the 0.1 V design level.
+* A dead core reads the run's length.
+let window = $run_end - 50e-6
+meas tran degen_end avg v(xdut.xbias.degen) from=$&window to=$run_end
+if degen_end < 0.05
+  let settle = $run_end - t90
+end
+if abs(degen_end / $degen_op - 1) > 0.1
+  let settle = $run_end - t90
+end
+let bias_us = settle * 1e6
+print bias_us degen_end
+.endc
+.end

@@ -1,0 +1,37 @@
+* distia top level
+
+* Photocurrent front end. IN is the photodiode cathode, OUT drives up to 2 pF.
+* The leaf cells come from their xschem schematics. The capacitors named cw_*
+* are estimated wire loads of the undrawn floorplan and belong to this level
+* only, so the leaf netlists stay comparable with a layout.
+
+.subckt distia VDD VSS IN OUT
+
+* Bias
+xbias VDD VSS VBN VBP bias_gm
+xinbias VDD VSS VBN VBP IN VCG VRD REPLICA REPLICA inbias
+
+* Input stage
+xcg VDD VSS IN VCG VRD VBN D DL cgstage
+
+* Capacitive gain stage
+xota VDD VSS DL FB AO VBN ota
+xcap VDD AO FB capfb
+xpseudo AO FB pseudores
+
+* Output buffer
+xbuf VDD VSS AO OUT VBN buffer
+
+* Wire loads: bias lines run across the block, signal nets are short
+cw_vbn VBN VSS 20f
+cw_vbp VBP VDD 10f
+cw_vcg VCG VSS 5f
+cw_vrd VRD VDD 5f
+cw_in IN VSS 10f
+cw_d D VSS 3f
+cw_dl DL VSS 5f
+cw_fb FB VSS 10f
+cw_ao AO VSS 8f
+cw_out OUT VSS 10f
+
+.ends distia

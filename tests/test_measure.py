@@ -1,0 +1,267 @@
+"""Bench measurement tests"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def sweep(low=10.0, high=1e7, points_per_decade=50):
+    decades = math.log10(high / low)
+    return np.logspace(math.log10(low), math.log10(high), int(decades * points_per_decade) + 1)
+
+
+def front_end(frequency, resistance=100e6, high_pass=20.0, low_pass=100e3):
+    """V(OUT) per ampere of an inverting front end with one high-pass and one low-pass pole."""
+    s = 1j * frequency
+    return -resistance * (s / high_pass) / (1 + s / high_pass) / (1 + s / low_pass)
+
+
+# Frequency response
+
+def test_bandwidth_of_one_pole():
+    frequency = sweep()
+    response = front_end(frequency, high_pass=1e-3, low_pass=100e3)
+    assert measure.bandwidth(frequency, measure.inverted(response)) == pytest.approx(100e3, rel=0.01)
+
+
+def test_bandwidth_of_two_equal_poles():
+    frequency = sweep()
+    s = 1j * frequency
+    response = 1 / (1 + s / 200e3) ** 2
+    expected = 200e3 * math.sqrt(math.sqrt(2) - 1)
+    assert measure.bandwidth(frequency, response) == pytest.approx(expected, rel=0.01)
+
+
+def test_bandwidth_needs_a_crossing():
+    frequency = sweep(high=10e3)
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.bandwidth(frequency, front_end(frequency, low_pass=1e6))
+
+
+def test_transimpedance_at_5k():
+    frequency = sweep()
+    response = front_end(frequency, resistance=80e6, high_pass=1e-3, low_pass=1e9)
+    magnitude = abs(measure.inverted(response))
+    assert measure.value_at(frequency, magnitude, 5e3) == pytest.approx(80e6, rel=1e-3)
+
+
+def test_value_outside_the_sweep_fails():
+    frequency = sweep(low=100)
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.value_at(frequency, np.ones_like(frequency), 10.0)
+
+
+def expected_deviation(frequency_list, high_pass, low_pass):
+    def phase(f):
+        return math.degrees(math.atan(high_pass / f) - math.atan(f / low_pass))
+    centre = phase(1e3)
+    return max(abs(phase(f) - centre) for f in frequency_list)
+
+
+def test_phase_deviation_across_the_wrap():
+    # V(OUT) of an inverting stage sits near 180 degrees and wraps between +180 and -180 in the band
+    frequency = sweep()
+    response = front_end(frequency, high_pass=20.0, low_pass=100e3)
+    raw = np.degrees(np.angle(response))
+    inside = (frequency >= 100) & (frequency <= 5e3)
+    assert raw[inside].max() - raw[inside].min() > 300
+
+    deviation = measure.phase_deviation(frequency, measure.inverted(response))
+    band = [100.0, 5e3, *frequency[inside]]
+    assert deviation == pytest.approx(expected_deviation(band, 20.0, 100e3), abs=0.01)
+    assert 9 < deviation < 11
+
+
+def test_phase_deviation_picks_either_sign():
+    frequency = sweep()
+    # High-pass dominates at 100 Hz (positive), low-pass at 5 kHz (negative); swap which is larger
+    for high_pass, low_pass in ((5.0, 20e3), (30.0, 200e3)):
+        response = -front_end(frequency, high_pass=high_pass, low_pass=low_pass)
+        band = [100.0, 5e3, *frequency[(frequency >= 100) & (frequency <= 5e3)]]
+        expected = expected_deviation(band, high_pass, low_pass)
+        assert measure.phase_deviation(frequency, response) == pytest.approx(expected, abs=0.01)
+
+
+def test_worst_magnitude_in_both_orders():
+    assert measure.worst_magnitude([5.0, -8.0]) == 8.0
+    assert measure.worst_magnitude([-8.0, 5.0]) == 8.0
+    assert measure.worst_magnitude([8.0, -5.0]) == 8.0
+    assert measure.worst_magnitude([-5.0, 8.0]) == 8.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst_magnitude([])
+
+
+# Loop gain
+
+def integrator_with_pole(frequency, unity, pole):
+    s = 1j * frequency
+    return unity / s / (1 + s / pole)
+
+
+def test_phase_margin_known_answer():
+    frequency = sweep(low=1.0, high=1e9)
+    unity, pole = 1e6, 2e6
+    gain = integrator_with_pole(frequency, unity, pole)
+
+    # Solve w^2 (1 + w^2 / p^2) = u^2 for the crossing
+    square = (-1 + math.sqrt(1 + 4 * unity**2 / pole**2)) / 2 * pole**2
+    crossing = math.sqrt(square)
+    expected = 90 - math.degrees(math.atan(crossing / pole))
+    assert measure.phase_margin(frequency, gain) == pytest.approx(expected, abs=0.2)
+
+
+def test_phase_margin_of_a_positive_dc_loop():
+    frequency = sweep(low=1.0, high=1e9)
+    s = 1j * frequency
+    gain = 1e4 / (1 + s / 100) / (1 + s / 5e6)
+    # Crossing near 1 MHz: margin 180 - 90 - atan(1M / 5M), about 78.7 degrees
+    assert measure.phase_margin(frequency, gain) == pytest.approx(78.7, abs=0.5)
+
+
+def test_phase_margin_with_a_swapped_sign_fails():
+    frequency = sweep(low=1.0, high=1e9)
+    s = 1j * frequency
+    gain = -1e4 / (1 + s / 100) / (1 + s / 5e6)
+    with pytest.raises(measure.MeasureError, match="DC"):
+        measure.phase_margin(frequency, gain)
+
+
+def two_crossings(first, second):
+    """A loop gain that crosses unity three times, with margin `first` at the first two and `second` at the last."""
+    frequency = np.array([1.0, 10.0, 20.0, 100.0, 200.0, 1e3, 2e3])
+    magnitude = np.array([100.0, 2.0, 0.5, 0.5, 2.0, 2.0, 0.5])
+    phase = np.array([0.0] + [first - 180.0] * 4 + [second - 180.0] * 2)
+    return frequency, magnitude * np.exp(1j * np.radians(phase))
+
+
+def test_phase_margin_takes_the_worst_crossing_in_both_orders():
+    assert measure.phase_margin(*two_crossings(60, 30)) == pytest.approx(30, abs=0.01)
+    assert measure.phase_margin(*two_crossings(30, 60)) == pytest.approx(30, abs=0.01)
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = sweep(high=1e5)
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.phase_margin(frequency, 1e6 / (1 + 1j * frequency))
+
+
+# Time domain
+
+def irregular_time(periods, fundamental=1e3, seed=7):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.2, 1.8, size=periods * 400) / (400 * fundamental)
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def test_thd_known_answer():
+    time = irregular_time(6)
+    phase = 2 * math.pi * 1e3 * time
+    signal = 0.45 + 0.16 * np.sin(phase) + 0.0016 * np.sin(2 * phase + 0.3) + 0.0008 * np.sin(3 * phase)
+    expected = 100 * math.hypot(0.0016, 0.0008) / 0.16
+    assert measure.thd_percent(time, signal, 1e3, 4) == pytest.approx(expected, rel=0.02)
+
+
+def test_thd_of_a_clean_sine_is_small():
+    time = irregular_time(6)
+    signal = 0.3 + 0.15 * np.sin(2 * math.pi * 1e3 * time)
+    assert measure.thd_percent(time, signal, 1e3, 4) < 0.01
+
+
+def test_thd_of_a_clipped_sine():
+    time = irregular_time(6)
+    signal = np.clip(np.sin(2 * math.pi * 1e3 * time), -0.5, 0.5)
+    # Clipping at half the peak gives about 24 % THD; any result near 12 or 48 is wrong
+    assert 20 < measure.thd_percent(time, signal, 1e3, 4) < 28
+
+
+def test_thd_needs_enough_periods():
+    time = irregular_time(3)
+    with pytest.raises(measure.MeasureError, match="less than"):
+        measure.thd_percent(time, np.sin(2 * math.pi * 1e3 * time), 1e3, 4)
+
+
+def test_peak_to_peak():
+    time = irregular_time(6)
+    signal = 0.4 + 0.16 * np.sin(2 * math.pi * 1e3 * time)
+    assert measure.peak_to_peak(time, signal, 1e3, 4) == pytest.approx(0.32, rel=0.01)
+
+
+# Reading
+
+def test_read_table_reads_rows():
+    table = measure.read_table(CASES / "table_good.txt", 3)
+    assert table.shape == (3, 3)
+    assert table[2, 2] == pytest.approx(-1.5e6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("table_missing.txt", "no such file"),
+    ("table_garbled.txt", "not a row of numbers"),
+    ("table_short_row.txt", "columns"),
+    ("table_nan.txt", "not finite"),
+    ("table_empty.txt", "fewer than two rows"),
+])
+def test_read_table_fails_on_bad_input(name, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_table(CASES / name, 3)
+
+
+def test_ac_response_needs_rising_frequency():
+    with pytest.raises(measure.MeasureError, match="do not rise"):
+        measure.ac_response(CASES / "table_falling.txt")
+
+
+def run_post(bench, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), bench],
+                          capture_output=True, text=True, env=environment)
+
+
+def test_post_fails_clearly_without_its_file(tmp_path):
+    for bench in ("ac", "noise", "swing", "loop"):
+        done = run_post(bench, tmp_path)
+        assert done.returncode == 1
+        assert "no such file" in done.stderr
+
+
+def test_post_ac_prints_figures(tmp_path):
+    frequency = sweep(low=10, high=1e7)
+    for name, resistance in (("ac_dark.txt", 100e6), ("ac_light.txt", 90e6)):
+        response = front_end(frequency, resistance=resistance, high_pass=2.0, low_pass=120e3)
+        rows = np.column_stack([frequency, response.real, response.imag])
+        np.savetxt(tmp_path / name, rows)
+    done = run_post("ac", tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert float(figures["zt_5k_mohm"]) == pytest.approx(100 * abs(1 / (1 + 5e3j / 120e3)), rel=0.01)
+    assert float(figures["zt_5k_light_mohm"]) == pytest.approx(90 * abs(1 / (1 + 5e3j / 120e3)), rel=0.01)
+    assert float(figures["bw_khz"]) == pytest.approx(120, rel=0.02)
+    assert float(figures["phase_dev_deg"]) < 3
+
+
+def test_post_noise_interpolates_on_log_frequency(tmp_path):
+    frequency = np.logspace(0, 6, 121)
+    density = 1e-13 * np.sqrt(1 + 1e3 / frequency)
+    np.savetxt(tmp_path / "noise.txt", np.column_stack([frequency, density]))
+    done = run_post("noise", tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert float(figures["in_5k_fa"]) == pytest.approx(100 * math.sqrt(1.2), rel=0.01)
+    assert float(figures["in_10_fa"]) == pytest.approx(100 * math.sqrt(101), rel=0.01)
+
+
+def test_post_rejects_an_unknown_bench(tmp_path):
+    done = run_post("nosuchbench", tmp_path)
+    assert done.returncode == 2

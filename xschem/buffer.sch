@@ -1,0 +1,24 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Output buffer} -200 -260 0 0 0.4 0.4 {}
+C {iopin.sym} -200 -180 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 -150 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 -120 0 0 {name=p3 lab=IN}
+C {opin.sym} -200 -90 0 0 {name=p4 lab=OUT}
+C {ipin.sym} -200 -60 0 0 {name=p5 lab=VBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MFOLLOW l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, 40 uS at ss_cold, OUT 0.3 V below IN, 46 fF at IN} 240 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 180 -100 0 0 {name=l2 lab=IN}
+C {lab_pin.sym} 220 -70 0 1 {name=l3 lab=OUT}
+C {lab_pin.sym} 220 -100 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MSINK l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink, two units, 2 uA at tt} 240 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 70 0 1 {name=l5 lab=OUT}
+C {lab_pin.sym} 180 100 0 0 {name=l6 lab=VBN}
+C {lab_pin.sym} 220 130 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 220 100 0 1 {name=l8 lab=VSS}

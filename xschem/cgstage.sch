@@ -1,0 +1,54 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=IN}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=VCG}
+C {ipin.sym} -400 -320 0 0 {name=p5 lab=VRD}
+C {ipin.sym} -400 -300 0 0 {name=p6 lab=VBN}
+C {opin.sym} -400 -280 0 0 {name=p7 lab=D}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=DL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {common gate, weak inversion, short for small drain cap, 1/16 of MCR to keep IN low} 40 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=D}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VCG}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IN}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MRD l=36u w=0.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Rd triode, 8.6 um2 for flicker, W/L for VRD 0.1 V at ff_hot_low, well on D so the body halves the square-law term} 300 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VRD}
+C {lab_pin.sym} 280 30 0 1 {name=l7 lab=D}
+C {lab_pin.sym} 280 0 0 1 {name=l8 lab=D}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MLS l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {level shift follower, sized for DL = D - 0.25 V} 560 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 500 0 0 0 {name=l10 lab=D}
+C {lab_pin.sym} 540 30 0 1 {name=l11 lab=DL}
+C {lab_pin.sym} 540 0 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MLK1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower sink, bias units in series for 0.5 uA} 820 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=DL}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=VBNF}
+C {lab_pin.sym} 800 30 0 1 {name=l15 lab=mlk_1}
+C {lab_pin.sym} 800 0 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MLK2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack of 2, see MLK1} 1080 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=mlk_1}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=VBNF}
+C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MFK l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink gate filter pseudo-resistor, narrow and long to stay above 1 GOhm hot} 1340 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=VBN}
+C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=VBN}
+C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=VBNF}
+C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CFK model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {2 pF, keeps bias line noise out of DL} 1600 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1560 -30 0 1 {name=l25 lab=VBNF}
+C {lab_pin.sym} 1560 30 0 1 {name=l26 lab=VSS}
