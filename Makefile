@@ -4,6 +4,7 @@ CELLS := bias_gm inbias cgstage ota capfb pseudores buffer
 BENCHES := ac noise swing idle pulse loop startup rd
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SUBCIRCUITS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -11,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(SUBCIRCUITS)
 
 # Netlist one schematic. xschem needs a .xschem folder in HOME, so give it one of its own.
 build/netlist/%.spice: xschem/%.sch
@@ -22,16 +23,23 @@ build/netlist/%.spice: xschem/%.sch
 	  || { cat build/netlist/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# Uncomment the subcircuit lines for the block decks
+build/cells/%.spice: build/netlist/%.spice
+	@mkdir -p build/cells
+	@sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
 # Type out the capacitor array
 xschem/capfb.sch: xschem/capfb.py
-	python3 xschem/capfb.py > $@
+	python3 xschem/capfb.py $@
 
 # Run every bench at tt and print the results table
 sim: netlist
-	@for bench in $(BENCHES); do \
+	@missed=""; for bench in $(BENCHES); do \
 	  echo "== bench $$bench at tt"; \
-	  signoff sim signoff/distia.toml $$bench --corner tt || exit 1; \
-	done
+	  signoff sim signoff/distia.toml $$bench --corner tt || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "== benches with a missed or failed row:$$missed"; exit 1; fi; \
+	echo "== every bench met its rows at tt"
 
 # Run the measurement tests, then the sign-off on every configuration
 test: netlist unit signoff

@@ -12,7 +12,9 @@ cload out 0 2p
 xdiode in 0 photodiode
 iph in 0 dc 0 ac 1
 
-.options method=gear reltol=1e-4
+* Lower gmin, because the default 1 pS is larger than the pseudo-resistor's
+* conductance at ss and 0 C and the operating point then fails.
+.options method=gear reltol=1e-4 gmin=1e-15
 .control
 * Sweep in the dark
 ac dec 40 1 10meg

@@ -15,7 +15,7 @@ xbias vdd 0 vbn vbp bias_gm
 xinbias vdd 0 vbn vbp in vcg vrd replica sense inbias
 xcg vdd 0 in vcg vrd vbn d dl cgstage
 xota vdd 0 dl inn ao vbn ota
-xcap vdd ao fb capfb
+xcap vdd 0 ao fb capfb
 xpseudo ao fb pseudores
 xbuf vdd 0 ao out vbn buffer
 
@@ -38,7 +38,9 @@ cw_dl dl 0 5f
 cw_fb fb 0 10f
 cw_ao ao 0 8f
 
-.options method=gear reltol=1e-4
+* Lower gmin, because the default 1 pS is larger than the pseudo-resistor's
+* conductance at ss and 0 C and the operating point then fails.
+.options method=gear reltol=1e-4 gmin=1e-15
 .control
 * Read the DC current into the OTA's FB input
 op

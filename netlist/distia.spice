@@ -16,7 +16,7 @@ xcg VDD VSS IN VCG VRD VBN D DL cgstage
 
 * Capacitive gain stage
 xota VDD VSS DL FB AO VBN ota
-xcap VDD AO FB capfb
+xcap VDD VSS AO FB capfb
 xpseudo AO FB pseudores
 
 * Output buffer

@@ -2,7 +2,7 @@
 
 * Include the netlisted schematic
 .subckt bias_gm VDD VSS VBN VBP
-.include ../../../../build/netlist/bias_gm.spice
+.include ../../build/cells/bias_gm.spice
 .ends
 
 * Ramp the supply from 0 V

@@ -2,10 +2,10 @@
 
 * Include the netlisted schematics
 .subckt buffer VDD VSS IN OUT VBN
-.include ../../../../build/netlist/buffer.spice
+.include ../../build/cells/buffer.spice
 .ends
 .subckt bias_gm VDD VSS VBN VBP
-.include ../../../../build/netlist/bias_gm.spice
+.include ../../build/cells/bias_gm.spice
 .ends
 
 * Bias from the core, and from an ideal 1 uA into a unit diode

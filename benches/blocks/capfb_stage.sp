@@ -18,14 +18,14 @@ VIN src 0 0.6 ac 1
 RS src inp 150k
 XO vdd 0 inp inn ao vbn ota
 VFB fb inn 0
-XC vdd ao fb capfb
+XC vdd 0 ao fb capfb
 XP ao fb pseudores
 CB ao 0 0.1p
 
 * Broken copy, 1e9 H from FB to INN, test source through 1 F
 RS2 src inp2 150k
 XO2 vdd 0 inp2 inn2 ao2 vbn ota
-XC2 vdd ao2 fb2 capfb
+XC2 vdd 0 ao2 fb2 capfb
 XP2 ao2 fb2 pseudores
 CB2 ao2 0 0.1p
 LB fb2 inn2 1e9

@@ -1,7 +1,7 @@
 * input stage fixture
-.include ../../build/netlist/bias_gm.sub.spice
-.include ../../build/netlist/inbias.sub.spice
-.include ../../build/netlist/cgstage.sub.spice
+.include ../../build/cells/bias_gm.spice
+.include ../../build/cells/inbias.spice
+.include ../../build/cells/cgstage.spice
 
 * supplies, one for each cell
 VSUPB vddb 0 {vdd}
