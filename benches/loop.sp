@@ -9,8 +9,9 @@ iph in 0 dc 0
 cload out 0 2p
 
 * Wire the leaves as the top level does, with each loop broken at a MOS gate.
-* A 1 GH inductor closes the loop at DC, so the operating point is unchanged,
-* and the AC test source drives the gate through 1 F.
+* A 1e15 H inductor closes the loop at DC, so the operating point is unchanged,
+* and the AC test source drives the gate through 1 F. The inductor must stay
+* open against FB's impedance, which is near 100 GOhm at 0.1 Hz at ss and 0 C.
 xbias vdd 0 vbn vbp bias_gm
 xinbias vdd 0 vbn vbp in vcg vrd replica sense inbias
 xcg vdd 0 in vcg vrd vbn d dl cgstage
@@ -20,13 +21,13 @@ xpseudo ao fb pseudores
 xbuf vdd 0 ao out vbn buffer
 
 * Servo loop break, REPLICA to SENSE
-lservo replica sense 1e9
+lservo replica sense 1e15
 cservo sense inject_servo 1
 vservo inject_servo 0 dc 0 ac 0
 
 * OTA loop break, FB to INN, with a meter for the DC current into INN
 vleak fb leak 0
-lota leak inn 1e9
+lota leak inn 1e15
 cota inn inject_ota 1
 vota inject_ota 0 dc 0 ac 1
 
