@@ -28,6 +28,10 @@ build/cells/%.spice: build/netlist/%.spice
 	@mkdir -p build/cells
 	@sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
+# Copy bias_gm with its start-up drain open, for benches/blocks/bias_gm_nostart.sp
+build/cells/bias_gm_nostart.spice: build/cells/bias_gm.spice
+	sed 's/^XMSTART VBP /XMSTART OPEN /' $< > $@
+
 # Type out the capacitor array
 xschem/capfb.sch: xschem/capfb.py
 	python3 xschem/capfb.py $@

@@ -1,10 +1,8 @@
 * bias_gm start-up with the start-up device open
 
-* Include a netlist copy whose start-up drain is left open
-* Make it with: sed 's/^XMSTART VBP /XMSTART OPEN /' build/netlist/bias_gm.spice > build/netlist/bias_gm_nostart.spice
-.subckt bias_gm VDD VSS VBN VBP
-.include ../../../../build/netlist/bias_gm_nostart.spice
-.ends
+* Include a copy whose start-up drain is left open, made by
+* make build/cells/bias_gm_nostart.spice
+.include ../../build/cells/bias_gm_nostart.spice
 
 * Ramp the supply from 0 V
 .param tramp=1u

@@ -1,9 +1,7 @@
 * bias_gm operating point
 
 * Include the netlisted schematic
-.subckt bias_gm VDD VSS VBN VBP
 .include ../../build/cells/bias_gm.spice
-.ends
 
 * Supply the core alone, and the loads from a separate source
 VDD vdd 0 {vdd}

@@ -1,9 +1,7 @@
 * bias_gm start-up from a supply ramp
 
 * Include the netlisted schematic
-.subckt bias_gm VDD VSS VBN VBP
 .include ../../build/cells/bias_gm.spice
-.ends
 
 * Ramp the supply from 0 V
 .param tramp=1u

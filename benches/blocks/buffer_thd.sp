@@ -1,12 +1,8 @@
 * buffer distortion at 1 kHz
 
 * Include the netlisted schematics
-.subckt buffer VDD VSS IN OUT VBN
 .include ../../build/cells/buffer.spice
-.ends
-.subckt bias_gm VDD VSS VBN VBP
 .include ../../build/cells/bias_gm.spice
-.ends
 
 * Bias from the core, and from an ideal 1 uA into a unit diode
 VDD vdd 0 {vdd}
