@@ -114,12 +114,16 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - An asymmetric pseudo-resistor moves AO's mean under a sustained
        0.2 V sine, which a 5 ms run from .op cannot show.
      - serious
-     - The pseudo-resistor is a symmetric back-to-back pair. Its asymmetry at
-       ±0.2 V is measured in its block bench.
-     - ``benches/blocks/pseudores_iv.sp``. Starting the swing run from the
-       AO level at which the pseudo-resistor's mean current is zero is not
-       built yet.
-     - partly built
+     - The pseudo-resistor is a symmetric back-to-back pair, whose
+       asymmetry at ±0.2 V is below 1e-4 at all three corners
+       (``benches/blocks/pseudores_iv.sp``). The FB gate current still biases
+       it off its symmetric point, by 0.15 V at ss_cold, and there the mean
+       current under a 0.18 V sine would move AO down by about 80 mV
+       (``benches/blocks/pseudores_sine.sp``). At tt and ff_hot the move is
+       below 1 mV.
+     - Starting the swing run from the settled AO level is not built yet, and
+       is listed as pending.
+     - still open
    * - R2.2
      - The servo that sets VRD has no stability check, and its ringing would
        be hidden by VRD's filter.

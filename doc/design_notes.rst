@@ -1,0 +1,95 @@
+Design notes
+============
+
+Each note records a failure met while the first circuit was brought up, with
+its cause and the fix. Figures come from the schematic with the kit's models.
+
+Operating point failed at ss and 0 °C
+-------------------------------------
+
+The whole circuit's operating point failed at ss_cold and, with some
+pseudo-resistor sizes, at tt. ngspice then fell back to a short transient and
+reported a state with D near 0.3 V and AO on VSS. The input stage alone
+converged at the same corner, and so did the whole circuit with a linear
+100 GΩ resistor in place of the pseudo-resistor.
+
+The cause is the kit's ``cap_cmim`` subcircuit, which puts a 55 mΩ resistor
+in series with its top plate. With 49 top plates on FB, the roundoff of
+eliminating their inner nodes is near 2e-13 S on FB's diagonal, while the
+pseudo-resistor's conductance at ss_cold is 1.7e-12 S. Newton iterations on FB
+did not converge.
+
+FB now takes the bottom plates of every unit in ``capfb``, and the filter
+capacitors on VBN, VBP, VCG, SINKG and VBNF have their high-impedance node on
+the bottom plate too. The benches also set gmin to 1e-15, because the default
+1 pS per junction is comparable with the pseudo-resistor's conductance at
+ss_cold. After both changes the operating point converges at every corner and
+crossing that ``scripts/block_sim`` knows, with and without 10 nA of light.
+
+Gain from VDD to OUT was 3.1
+----------------------------
+
+With all 48 C2 units returned to VDD, the ``ac`` bench read a gain of 3.1 from
+VDD to OUT at tt. D follows VDD with a gain of 0.99, but the LS follower's
+body effect passes only 0.89 of it to DL, so AO moved by 49 · 0.91 − 48 times
+the supply. Four C2 units, placed symmetrically in the array, now return to
+VSS, which leaves 44 units to cancel the 0.9 that reaches FB. The gain is 0.96
+at tt, 0.77 at ss_cold and 0.73 at ff_hot.
+
+Phase departed 13° from its 1 kHz value
+---------------------------------------
+
+The back-to-back pseudo-resistor of 2u/2u devices was 23 GΩ at tt, which put
+the high-pass pole at 27 Hz and the phase at 100 Hz 13.4° from its 1 kHz
+value. Halving its width gave 43 GΩ, a pole at 14.5 Hz and 7.5° at tt.
+
+The same element is 1.2 GΩ at ff and 70 °C, which gives 44° there. It is
+subthreshold leakage, and it spreads almost a thousand times over the corners.
+A pseudo-resistor whose gate bias tracks leakage is the planned fix.
+
+FB gate current is not femtoamps
+--------------------------------
+
+The plan budgeted 0.1 pA into FB at ff and 70 °C from a 25 µm² input device.
+The kit's PSP models give a gate tunnelling current near 10 pA/µm² for an
+NMOS at 0.6 V gate to source at tt, and five times that at ff and 70 °C. The
+input pair was shrunk to 2u/0.5u, which gives 0.31 pA at tt and 1.13 pA at
+ff_hot (``loop`` bench), so the project's ``fb_leakage`` row is still missed.
+The pseudo-resistor carries this current, so AO sits above FB by the current
+times the pseudo-resistor, 12 mV at tt and 150 mV at ss_cold. A pseudo-resistor
+that is too narrow (0.3u/80u) cannot carry it at all, and the OTA rails.
+
+The small pair costs noise. Its flicker noise is 260 nV/√Hz at 5 kHz, 94
+fA/√Hz at the input at tt.
+
+Loop bench read a wrong low-frequency gain at ss and 0 °C
+---------------------------------------------------------
+
+The loop bench first closed the OTA loop at DC with a 1 GH inductor. At 0.1 Hz
+its 0.6 GΩ reactance loaded FB, whose impedance is near 100 GΩ there at ss_cold,
+so the broken loop read a gain of 3 at 122° and the measurement refused it.
+The inductor is now 1e15 H.
+
+Bias core started by leakage with its start-up device open
+----------------------------------------------------------
+
+With the start-up device disconnected, the constant-gm core still started
+within the start-up run at ss_cold, because supply coupling and leakage
+lifted VBN. A 2 pF capacitor on VBN to VSS and one on VBP to VDD hold both
+lines during the ramp, so the faulted core stays off and the planted fault is
+caught. The working core settles in 5 to 7 µs after a 1 µs ramp.
+
+Simulator traps met
+-------------------
+
+* A ``.param`` default in a deck overrides the value that ``scripts/block_sim``
+  writes ahead of it, so decks that take a parameter carry no default.
+* A PWL supply with no DC value gives a 0 V operating point. Supplies carry
+  both.
+* Vectors made with ``let`` do not survive a new plot, so the start-up bench
+  keeps its figures in ``set`` variables.
+* ngspice 45 has no ``meas`` on a noise plot. The noise bench writes its
+  spectrum with ``wrdata``, and ``benches/post.py`` reads it.
+* The capacitor array's script first wrote its schematic while its standard
+  output was redirected into the same file, which overwrote the first line.
+  The Makefile now passes the path.
