@@ -34,7 +34,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 420 30 0 1 {name=l15 lab=DEGEN}
 C {lab_pin.sym} 420 0 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/rppd.sym} 420 160 0 0 {name=RDEGEN w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {about 100 kOhm, trimmed for 1.00 uA at tt} 460 130 0 0 0.2 0.2 {}
+T {about 100 kOhm, sized for 1.00 uA at tt} 460 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 130 0 1 {name=l17 lab=DEGEN}
 C {lab_pin.sym} 420 190 0 1 {name=l18 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPULLUP l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -18,7 +18,7 @@ C {lab_pin.sym} -220 200 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} -180 230 0 1 {name=l7 lab=T}
 C {lab_pin.sym} -180 200 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {INN device on FB, 1 um2 keeps its gate current near 0.1 pA at tt} 240 140 0 0 0.2 0.2 {}
+T {INN device on FB, 1 um2 holds its gate current to 0.3 pA at tt, at a cost in flicker noise} 240 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 1 {name=l9 lab=Y}
 C {lab_pin.sym} 180 200 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 220 230 0 1 {name=l11 lab=T}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 880 400 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 920 430 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 920 400 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CC model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
-T {Miller capacitor, 0.18 pF, sets GBW near 7 MHz} 440 -260 0 0 0.2 0.2 {}
+T {Miller capacitor, 0.18 pF, sets GBW near 6 MHz} 440 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -230 0 1 {name=l37 lab=X}
 C {lab_pin.sym} 400 -170 0 1 {name=l38 lab=Z}
 C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=RZ w=0.5e-6 l=60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

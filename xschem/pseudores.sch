@@ -6,7 +6,7 @@ S {}
 E {}
 T {pseudores: back-to-back diode-connected PMOS, each well on its outer node} -400 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MA l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode from A, 1u/2u gives about 46 GOhm at tt, a 14 Hz high-pass with C1} 40 -60 0 0 0.2 0.2 {}
+T {diode from A, 1u/2u gives about 43 GOhm at tt, a 15 Hz high-pass with C1} 40 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=A}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=MID}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=MID}
