@@ -1,0 +1,34 @@
+* distia operating point and supply paths
+.include ../../build/cells/bias_gm.spice
+.include ../../build/cells/inbias.spice
+.include ../../build/cells/cgstage.spice
+.include ../../build/cells/ota.spice
+.include ../../build/cells/capfb.spice
+.include ../../build/cells/pseudores.spice
+.include ../../build/cells/buffer.spice
+.include ../../netlist/distia.spice
+.include ../photodiode.spice
+
+* The DC light iph comes from an extra .param line, for example
+* scripts/block_sim benches/blocks/distia_op.sp ss_cold ".param iph=10n".
+* A default here would override it.
+vdd vdd 0 dc {vdd} ac 1
+xdut vdd 0 in out distia
+cload out 0 2p
+xdiode in 0 photodiode
+iph in 0 dc {iph}
+
+.options method=gear reltol=1e-4 gmin=1e-15
+.control
+* Print the operating point
+op
+echo "distia_op: nodes (V) and supply current (A)"
+print v(xdut.vbn) v(xdut.vbp) v(in) v(xdut.vcg) v(xdut.vrd) v(xdut.replica)
+print v(xdut.d) v(xdut.dl) v(xdut.fb) v(xdut.ao) v(out) i(vdd)
+
+* Follow the supply through the signal path at 1 kHz
+ac lin 1 1e3 1e3
+echo "distia_op: gain from VDD at 1 kHz"
+print mag(v(xdut.d)) mag(v(xdut.dl)) mag(v(xdut.fb)) mag(v(xdut.ao)) mag(v(out))
+.endc
+.end
