@@ -39,7 +39,7 @@ cw_dl dl 0 5f
 cw_fb fb 0 10f
 cw_ao ao 0 8f
 
-* Lower gmin, because the default 1 pS is larger than the pseudo-resistor's
+* Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
 .options method=gear reltol=1e-4 gmin=1e-15
 .control

@@ -12,7 +12,7 @@ cload out 0 2p
 xdiode in 0 photodiode
 iph in 0 dc 10n pwl(0 10n 200u 10n 202u 10.5n 400u 10.5n 402u 11n 600u 11n)
 
-* Lower gmin, because the default 1 pS is larger than the pseudo-resistor's
+* Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
 .options method=gear reltol=1e-4 gmin=1e-15
 .control

@@ -17,7 +17,7 @@ xcg vdd 0 in vcg vrd vbn d dl cgstage
 cw_dl dl 0 5f
 
 .param step=0.2n
-* Lower gmin, because the default 1 pS is larger than the pseudo-resistor's
+* Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
 .options method=gear reltol=1e-4 gmin=1e-15
 

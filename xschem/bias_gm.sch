@@ -56,10 +56,10 @@ C {lab_pin.sym} 780 200 0 0 {name=l28 lab=START}
 C {lab_pin.sym} 820 230 0 1 {name=l29 lab=VBN}
 C {lab_pin.sym} 820 200 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CVBN model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-T {2 pF, holds VBN against supply coupling so leakage alone starts the core only after ms} 40 140 0 0 0.2 0.2 {}
+T {2 pF, holds VBN against supply coupling so leakage alone starts the core only after ms, VBN on the bottom plate} 40 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 170 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 0 230 0 1 {name=l32 lab=VBN}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=CVBP model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-T {2 pF, keeps VBP on VDD during the ramp} 40 -460 0 0 0.2 0.2 {}
+T {2 pF, keeps VBP on VDD during the ramp, VBP on the bottom plate} 40 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -430 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 0 -370 0 1 {name=l34 lab=VBP}

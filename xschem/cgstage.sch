@@ -49,6 +49,6 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=VBN}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=VBNF}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CFK model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-T {2 pF, keeps bias line noise out of DL} 1600 -70 0 0 0.2 0.2 {}
+T {2 pF, keeps bias line noise out of DL, VBNF on the bottom plate} 1600 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 -30 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 1560 30 0 1 {name=l26 lab=VBNF}

@@ -92,7 +92,7 @@ C {lab_pin.sym} 1020 220 0 0 {name=l50 lab=VCGR}
 C {lab_pin.sym} 1060 250 0 1 {name=l51 lab=VCG}
 C {lab_pin.sym} 1060 220 0 1 {name=l52 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1300 220 0 0 {name=CVCG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-T {VCG filter capacitor} 1340 150 0 0 0.2 0.2 {}
+T {VCG filter capacitor, VCG on the bottom plate} 1340 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 190 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1300 250 0 1 {name=l54 lab=VCG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MSR l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -114,7 +114,7 @@ C {lab_pin.sym} -20 440 0 0 {name=l64 lab=SINKR}
 C {lab_pin.sym} 20 470 0 1 {name=l65 lab=SINKG}
 C {lab_pin.sym} 20 440 0 1 {name=l66 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 260 440 0 0 {name=CSINK model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
-T {sink gate filter capacitor} 300 370 0 0 0.2 0.2 {}
+T {sink gate filter capacitor, SINKG on the bottom plate} 300 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 410 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 260 470 0 1 {name=l68 lab=SINKG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=MSK l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
