@@ -16,8 +16,9 @@ Input bias current
 
 I_B is 80 nA at typical by design. It comes from the constant-gm core through
 a PMOS mirror, so it tracks the core's rppd resistor and temperature. At
-80 nA the input pole g_m1/C_IN stays near 300 kHz with 1.1 pF at IN, while
-Rd's drop stays near 0.2 V with a DC resistance of about 2.6 MΩ.
+80 nA the −3 dB bandwidth at D is 315 kHz at tt and 279 kHz at ss_cold with the
+1 pF photodiode (``cgstage_ac.sp``), while Rd's drop stays near 0.2 V with a
+DC resistance of about 2.6 MΩ.
 
 .. list-table:: I_B and the core, from ``inbias_op.sp`` and ``bias_gm_op.sp``
    :header-rows: 1
@@ -79,6 +80,10 @@ fA/√Hz in total at tt) and the OTA's open-loop deck (``ota_open.sp``,
      - 19
      - 19
      - 24
+   * - LS sink's gate filter device
+     - 3.9
+     - 1.1
+     - 26
    * - photodiode-capacitance term (M1 and the VCG line)
      - 2.4
      - 2.4

@@ -2,85 +2,95 @@ Design notes
 ============
 
 Each note records a failure met while the first circuit was brought up, with
-its cause and the fix. Figures come from the schematic with the kit's models.
+its cause and the fix. Every figure comes from the schematic with the kit's
+models. Block decks are in ``benches/blocks`` and run with
+``scripts/block_sim DECK CORNER``. Bench figures come from
+``signoff run signoff/distia.toml`` unless a note says otherwise.
 
 Operating point failed at ss and 0 °C
 -------------------------------------
 
 The whole circuit's operating point failed at ss_cold and, with some
-pseudo-resistor sizes, at tt. ngspice then fell back to a short transient and
-reported a state with D near 0.3 V and AO on VSS. The input stage alone
-converged at the same corner, and so did the whole circuit with a linear
-100 GΩ resistor in place of the pseudo-resistor.
+pseudo-resistor sizes, at tt (``distia_op.sp``). ngspice then fell back to a
+short transient and reported a state with D near 0.3 V and AO on VSS. The
+input stage alone converged at the same corner (``inbias_op.sp``), and so did
+the whole circuit with a linear 100 GΩ resistor in place of the
+pseudo-resistor (a variant of ``distia_op.sp`` that was not kept).
 
 The cause is the kit's ``cap_cmim`` subcircuit, which puts a 55 mΩ resistor
-in series with its top plate. With 49 top plates on FB, the roundoff of
-eliminating their inner nodes is near 2e-13 S on FB's diagonal, while the
-pseudo-resistor's conductance at ss_cold is 1.7e-12 S. Newton iterations on FB
-did not converge.
+in series with its top plate. With 49 top plates on FB, the roundoff left on
+FB's diagonal when their inner nodes are eliminated is near 2e-13 S, an
+estimate from 49 units of 18 S at double precision. The pseudo-resistor's
+conductance at ss_cold is below 1e-12 S (``pseudores_iv.sp``). Newton
+iterations on FB did not converge.
 
 FB now takes the bottom plates of every unit in ``capfb``, and the filter
 capacitors on VBN, VBP, VCG, SINKG and VBNF have their high-impedance node on
 the bottom plate too. The benches also set gmin to 1e-15, because the default
 1 pS per junction is comparable with the pseudo-resistor's conductance at
-ss_cold. After both changes the operating point converges at every corner and
-crossing that ``scripts/block_sim`` knows, with and without 10 nA of light.
+ss_cold. After both changes ``distia_op.sp`` converges at all eleven corners
+and crossings that ``scripts/block_sim`` knows, with no light and with 10 nA.
 
 Gain from VDD to OUT was 3.1
 ----------------------------
 
 With all 48 C2 units returned to VDD, the ``ac`` bench read a gain of 3.1 from
-VDD to OUT at tt. D follows VDD with a gain of 0.99, but the LS follower's
-body effect passes only 0.89 of it to DL, so AO moved by 49 · 0.91 − 48 times
-the supply. Four C2 units, placed symmetrically in the array, now return to
-VSS, which leaves 44 units to cancel the 0.9 that reaches FB. The gain is 0.96
-at tt, 0.77 at ss_cold and 0.73 at ff_hot.
+VDD to OUT at tt (``signoff sim``). D follows VDD with a gain of 0.99, but the
+LS follower passes only 0.92 of that to DL, so DL and FB follow VDD with 0.91
+(``distia_op.sp`` at tt). AO then moved by 49 · 0.91 − 48 times the supply.
+Four C2 units, placed symmetrically in the array, now return to VSS, which
+leaves 44 units to cancel what reaches FB. The gain is 0.96 at tt, 0.77 at
+ss_cold and 0.73 at ff_hot.
 
 Phase departed 13° from its 1 kHz value
 ---------------------------------------
 
-The back-to-back pseudo-resistor of 2u/2u devices was 23 GΩ at tt, which put
-the high-pass pole at 27 Hz and the phase at 100 Hz 13.4° from its 1 kHz
-value. Halving its width gave 43 GΩ, a pole at 14.5 Hz and 7.5° at tt.
+The back-to-back pseudo-resistor of 2u/2u devices was 23 GΩ at tt
+(``pseudores_iv.sp``), which puts the high-pass pole near 27 Hz. The ``ac``
+bench read 13.4° at 100 Hz against 1 kHz (``signoff sim``). Halving its width
+gave 43 GΩ, a pole at 14.5 Hz (``capfb_stage.sp``) and 7.5° at tt.
 
-The same element is 1.2 GΩ at ff and 70 °C, which gives 44° there. It is
-subthreshold leakage, and it spreads almost a thousand times over the corners.
-A pseudo-resistor whose gate bias tracks leakage is the planned fix.
+The same element is 1.2 GΩ at ff and 70 °C and 1.2 TΩ at ss and 0 °C
+(``pseudores_iv.sp``), so phase_flat reads 44° at ff_hot. It conducts by
+subthreshold leakage and spreads about a thousand times over the corners. A
+pseudo-resistor whose gate bias tracks leakage is the planned fix.
 
 FB gate current is not femtoamps
 --------------------------------
 
 The plan budgeted 0.1 pA into FB at ff and 70 °C from a 25 µm² input device.
-The kit's PSP models give a gate tunnelling current near 10 pA/µm² for an
-NMOS at 0.6 V gate to source at tt, and five times that at ff and 70 °C. The
+The kit's PSP models give a gate current of 9.9 pA/µm² for an NMOS at 0.6 V
+gate to source at tt, and 56 pA/µm² at ff_hot (``gate_current.sp``). The
 input pair was shrunk to 2u/0.5u, which gives 0.31 pA at tt and 1.13 pA at
 ff_hot (``loop`` bench), so the project's ``fb_leakage`` row is still missed.
 The pseudo-resistor carries this current, so AO sits above FB by the current
-times the pseudo-resistor, 12 mV at tt and 150 mV at ss_cold. A pseudo-resistor
-that is too narrow (0.3u/80u) cannot carry it at all, and the OTA rails.
+times the pseudo-resistor, 13 mV at tt and 150 mV at ss_cold
+(``distia_op.sp``). A pseudo-resistor that is too narrow (0.3u/80u) cannot
+carry it at all, and the OTA rails.
 
-The small pair costs noise. Its flicker noise is 260 nV/√Hz at 5 kHz, 94
-fA/√Hz at the input at tt.
+The small pair costs noise. Its input noise is 260 nV/√Hz at 5 kHz, mostly
+flicker (``ota_open.sp`` at tt), which is 94 fA/√Hz at the input.
 
 Loop bench read a wrong low-frequency gain at ss and 0 °C
 ---------------------------------------------------------
 
 The loop bench first closed the OTA loop at DC with a 1 GH inductor. At 0.1 Hz
-its 0.6 GΩ reactance loaded FB, whose impedance is near 100 GΩ there at ss_cold,
-so the broken loop read a gain of 3 at 122° and the measurement refused it.
-The inductor is now 1e15 H.
+its 0.6 GΩ reactance loaded FB, whose impedance there is near 100 GΩ at
+ss_cold, so the broken loop read a gain of 3 at 122° and the measurement
+refused it. The inductor is now 1e15 H, and the bench reads 70.6° at ss_cold.
 
 Bias core started by leakage with its start-up device open
 ----------------------------------------------------------
 
 With the start-up device disconnected, the constant-gm core still started
-within the start-up run at ss_cold, because supply coupling and leakage
-lifted VBN. A 2 pF capacitor on VBN to VSS and one on VBP to VDD hold both
-lines during the ramp, so the faulted core stays off and the planted fault is
-caught. The working core settles in 5 to 7 µs after a 1 µs ramp.
+within the start-up run at ss_cold (``bias_gm_nostart.sp``), because supply
+coupling and leakage lifted VBN. A 2 pF capacitor on VBN to VSS and one on VBP
+to VDD hold both lines during the ramp, so the faulted core stays off and the
+planted fault is caught. The working core settles in 5.3 to 6.2 µs after a
+1 µs ramp (``startup`` bench).
 
-Simulator traps met
--------------------
+Build and simulator traps met
+-----------------------------
 
 * A ``.param`` default in a deck overrides the value that ``scripts/block_sim``
   writes ahead of it, so decks that take a parameter carry no default.
@@ -93,3 +103,8 @@ Simulator traps met
 * The capacitor array's script first wrote its schematic while its standard
   output was redirected into the same file, which overwrote the first line.
   The Makefile now passes the path.
+* The block decks first included xschem's netlists by several relative paths,
+  some wrapped in a ``.subckt`` of their own, and two of them stopped working
+  once the netlists moved. The Makefile now writes each cell with its
+  ``.subckt`` line enabled to ``build/cells``, and every block deck includes
+  it from there.

@@ -41,8 +41,12 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - serious
      - Steps of 0.5 nA and 1 nA over 10 nA of DC light, Zt from their
        difference.
-     - ``pulse`` bench, rows ``function_tt`` and ``function``
-     - built
+     - ``pulse`` bench, rows ``function_tt`` and ``function``. Against the
+       ``ac`` bench's Zt with 10 nA of light, the pulse figure is 3 % low at
+       tt and 0.6 % high at ss_cold, but 70 % low at ff_hot, where the
+       pseudo-resistor's high-pass pole decays the steps. No row compares the
+       two yet.
+     - built, ff_hot pending
    * - 4
      - The front end inverts, so a signed Zt is negative and the raw phase
        wraps near 180°.
@@ -50,7 +54,8 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - Zt is −ΔV(OUT)/ΔI_ph and the phase comes from −V(OUT)/I_ph, unwrapped,
        relative to 1 kHz.
      - ``tests/test_measure.py`` (a synthetic inverting response across
-       ±180°), ``ac`` bench at ff_hot
+       ±180°), ``ac`` bench at ff_hot. The ff_hot phase reads 44°, which
+       comes from the high-pass pole and not from a wrap.
      - built
    * - 5
      - A start-up figure taken against the last sample reads a dead core as
@@ -72,7 +77,8 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - AO's DC level follows D and would rail.
      - serious
      - The LS follower shifts the OTA's + input down by about 0.25 V.
-     - ``rd`` bench prints DL, swing rows at 1.08 V
+     - ``rd`` bench prints DL, ``benches/blocks/distia_op.sp`` prints DL, FB
+       and AO at any corner, swing rows at 1.08 V
      - built
    * - 8
      - The pseudo-resistor's loop recovers slowly after power-up and after a
@@ -80,8 +86,9 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - serious
      - Pseudo-resistor with steep large-signal conduction, FB leakage
        budgeted at 0.1 pA.
-     - row ``fb_leakage`` (loop bench at ff_hot). The recovery make target is
-       not built yet.
+     - row ``fb_leakage`` (loop bench at ff_hot), missed at 1.13 pA, and
+       ``benches/blocks/capfb_stage.sp`` for the pseudo-resistor's value at
+       the operating point. The recovery make target is not built yet.
      - partly built
    * - 9
      - At ff, 70 °C and 1.08 V the input stack is tightest.
