@@ -86,7 +86,7 @@ With the start-up device disconnected, the constant-gm core still started
 within the start-up run at ss_cold (``bias_gm_nostart.sp``), because supply
 coupling and leakage lifted VBN. A 2 pF capacitor on VBN to VSS and one on VBP
 to VDD hold both lines during the ramp, so the faulted core stays off and the
-planted fault is caught. The working core settles in 5.3 to 6.2 µs after a
+planted fault is caught. The working core settles in 4.9 to 6.2 µs after a
 1 µs ramp (``startup`` bench).
 
 Build and simulator traps met

@@ -37,7 +37,7 @@ the phase is read from −V(OUT)/I_ph.
 | VDD | supply, 1.08 to 1.32 V |
 | VSS | ground and substrate, photodiode anode |
 | IN | photodiode cathode, 0 to 10 nA of DC light besides the dark current |
-| OUT | output into up to 2 pF, quiescent level 0.48 V at typical |
+| OUT | output into up to 2 pF, quiescent level 0.48 V at typical (idle bench, schematic) |
 
 ## Cells
 
@@ -72,14 +72,15 @@ extracted layout, and no model exists yet. Swing and THD are at 1.08 V.
 | supply current (µA) | ≤ 40 | 13.1 | | |
 | pulse Zt (MΩ) | ≥ 50 | 116.8 | 141.4 | 29.4, missed |
 | OTA loop phase margin (°) | ≥ 60 | 69.0 | 70.6 | 67.7 |
-| start-up after a 1 µs ramp (µs) | ≤ 100 | 5.3 | 6.2 | |
+| start-up after a 1 µs ramp (µs) | ≤ 100 | 5.3 | 6.2 | 4.9 |
 | Zt with 10 nA of light (MΩ) | ≥ 50 | 120.3 | 140.5 | 97.4 |
 | gain from VDD to OUT at 1 kHz | ≤ 2 | 0.96 | 0.77 | 0.73 |
 | Rd's r/R_DC | ≤ 1.4 | 1.18 | 1.23 | 1.10 |
 | servo phase margin (°) | ≥ 60 | 95.8 | 93.6 | 110.9 |
 | DC current into FB (pA) | ≤ 0.1 at ff_hot | | | 1.13, missed |
 
-The stretch row for noise at tt (150 fA/√Hz) is missed at 186 fA/√Hz, and the
+After a 1 ms ramp the core has settled before the supply reaches 90 %, so
+the start-up figure reads 0 at every corner. The stretch row for noise at tt (150 fA/√Hz) is missed at 186 fA/√Hz, and the
 quiescent output spreads by 20.8 mV (sigma over 16 mismatch samples) against
 a stretch goal of 10 mV. Every row that is not met, and every part not built
 yet, is listed in `signoff/pending` with its reason. `doc/budget.rst` splits
