@@ -8,7 +8,7 @@ SUBCIRCUITS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim test unit signoff clean
+.PHONY: all netlist layout pictures rules sim test unit signoff crossings swing_max recovery_crossings clean
 
 all: netlist
 
@@ -32,9 +32,39 @@ build/cells/%.spice: build/netlist/%.spice
 build/cells/bias_gm_nostart.spice: build/cells/bias_gm.spice
 	sed 's/^XMSTART VBP /XMSTART OPEN /' $< > $@
 
-# Type out the capacitor array
+# Type out the capacitor array and the pseudo-resistor stack
 xschem/capfb.sch: xschem/capfb.py
 	python3 xschem/capfb.py $@
+
+xschem/pseudores.sch: xschem/pseudores.py
+	python3 xschem/pseudores.py $@
+
+# Draw each block that has a layout script
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	@echo "layout $*"
+	@KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@ > build/gds/$*.log 2>&1 \
+	  || { cat build/gds/$*.log; exit 1; }
+	@test -s $@ || { echo "klayout wrote no layout for $*"; exit 1; }
+
+# Draw a PNG of each layout into doc/, generated and committed
+pictures: layout
+	@for gds in $(LAYOUTS); do \
+	  cell=$$(basename $$gds .gds); \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/layout_png.py -rd gds=$$gds \
+	    -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd png=doc/layout_$$cell.png -rd width=700 || exit 1; \
+	done
+
+# Measure the latch-up tie distance and the wide-line spacing on each drawn block
+rules: layout
+	@status=0; for gds in $(LAYOUTS); do \
+	  echo "== rules $$gds"; python3 scripts/layout_rules.py $$gds || status=1; \
+	done; exit $$status
 
 # Run every bench at tt and print the results table
 sim: netlist
@@ -45,13 +75,25 @@ sim: netlist
 	if [ -n "$$missed" ]; then echo "== benches with a missed or failed row:$$missed"; exit 1; fi; \
 	echo "== every bench met its rows at tt"
 
+# Run each block's shortest deck at the crossings outside CI
+crossings: netlist
+	python3 scripts/crossings
+
+# Raise the output swing at 1.08 V until THD reaches 1 %
+swing_max: netlist
+	python3 scripts/swing_max
+
+# Run the recovery bench at the crossings
+recovery_crossings: netlist
+	python3 scripts/recovery_crossings
+
 # Run the measurement tests, then the sign-off on every configuration
-test: netlist unit signoff
+test: netlist unit rules signoff
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

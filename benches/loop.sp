@@ -14,10 +14,10 @@ cload out 0 2p
 * open against FB's impedance, which is near 100 GOhm at 0.1 Hz at ss and 0 C.
 xbias vdd 0 vbn vbp bias_gm
 xinbias vdd 0 vbn vbp in vcg vrd replica sense inbias
-xcg vdd 0 in vcg vrd vbn d dl cgstage
+xcg vdd 0 in vcg vrd vbn d dl dlr cgstage
 xota vdd 0 dl inn ao vbn ota
 xcap vdd 0 ao fb capfb
-xpseudo ao fb pseudores
+xpseudo vdd 0 vbp ao fb dl dlr pseudores
 xbuf vdd 0 ao out vbn buffer
 
 * Servo loop break, REPLICA to SENSE
@@ -31,13 +31,17 @@ lota leak inn 1e15
 cota inn inject_ota 1
 vota inject_ota 0 dc 0 ac 1
 
-* Wire loads of the top level on the nets that the loops cross
+* Wire loads of the top level
 cw_vbn vbn 0 20f
+cw_vbp vbp vdd 10f
+cw_vcg vcg 0 5f
 cw_vrd vrd vdd 5f
-cw_d d 0 3f
+cw_in in 0 10f
 cw_dl dl 0 5f
+cw_dlr dlr 0 5f
 cw_fb fb 0 10f
 cw_ao ao 0 8f
+cw_out out 0 10f
 
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
@@ -46,7 +50,8 @@ cw_ao ao 0 8f
 * Read the DC current into the OTA's FB input
 op
 let fb_leak_pa = abs(i(vleak)) * 1e12
-print fb_leak_pa
+let ao_fb_mv = (v(ao) - v(fb)) * 1e3
+print fb_leak_pa ao_fb_mv
 
 * Break the OTA loop
 ac dec 40 0.1 100meg
@@ -56,7 +61,7 @@ wrdata loop_ota.txt loop_ota
 * Break the servo loop
 alter @vota[acmag] = 0
 alter @vservo[acmag] = 1
-ac dec 40 0.01 100meg
+ac dec 40 1e-4 100meg
 let loop_servo = -v(replica) / v(sense)
 wrdata loop_servo.txt loop_servo
 .endc

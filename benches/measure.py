@@ -45,6 +45,93 @@ def ac_response(path):
     return frequency, table[:, 1] + 1j * table[:, 2]
 
 
+def read_numbers(path, count):
+    """Read one line of `count` finite numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file, so the simulation wrote nothing")
+    words = path.read_text().split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"{path}: not a line of numbers") from None
+    if len(values) != count or not all(map(math.isfinite, values)):
+        raise MeasureError(f"{path}: {len(values)} values where {count} finite ones were expected")
+    return values
+
+
+def read_raw(path):
+    """Read a one-point ASCII rawfile that ngspice's write command made, as a name-to-value dict."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file, so the simulation wrote nothing")
+    lines = path.read_text().splitlines()
+    header = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: not an ASCII rawfile with its variable count and value list") from None
+    if points != 1:
+        raise MeasureError(f"{path}: {points} points where one was expected")
+
+    # Take the names in order, then the point's index and one value a name
+    names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) >= 3]
+    words = " ".join(lines[values_at:]).split()
+    if len(names) != count or len(words) != count + 1:
+        raise MeasureError(f"{path}: {len(names)} names and {len(words) - 1} values where {count} were expected")
+    try:
+        values = [float(word) for word in words[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not all(map(math.isfinite, values)):
+        raise MeasureError(f"{path}: a value is not finite")
+
+    # Keep the first of names that ngspice repeats
+    table = {}
+    for name, value in zip(names, values):
+        table.setdefault(name, value)
+    return table
+
+
+def block_shares(table, prefix="xdut."):
+    """Each block's share of the output noise power, in percent, from one point of a per-device noise plot.
+
+    A device whose parts are listed (NAME and NAME_part) counts by its total, the
+    others by each part, and the shares must add up to onoise_spectrum.
+    """
+    noises = {name: value for name, value in table.items() if name.startswith("onoise_") and name != "onoise_spectrum"}
+    if "onoise_spectrum" not in table or not noises:
+        raise MeasureError("the noise plot holds no onoise_spectrum or no device")
+    totals = {name for name in noises if any(other.startswith(name + "_") for other in noises)}
+    counted = [name for name in noises
+               if name in totals or not any(name.startswith(total + "_") for total in totals)]
+
+    # Group by the instance under the bench's device
+    power = {}
+    for name in counted:
+        path = name[len("onoise_"):]
+        path = path.split(".", 1)[1] if "." in path else path
+        if path.startswith(prefix):
+            block = path[len(prefix):].split(".")[0]
+        else:
+            block = path.split(".")[0]
+        power[block] = power.get(block, 0.0) + noises[name] ** 2
+    total = sum(power.values())
+    expected = table["onoise_spectrum"] ** 2
+    if total <= 0 or abs(total - expected) > 1e-3 * expected:
+        raise MeasureError(f"the device noise adds up to {math.sqrt(total):.4g} V/rtHz, "
+                           f"not to the output's {math.sqrt(expected):.4g}")
+    return {block: 100 * value / total for block, value in power.items()}
+
+
 # Frequency response
 
 def value_at(frequency, values, at):
@@ -52,6 +139,15 @@ def value_at(frequency, values, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(f"{at:g} Hz lies outside the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz)")
     return float(np.interp(math.log(at), np.log(frequency), values))
+
+
+def integrated_rms(frequency, density, low, high, points=4000):
+    """RMS of a noise density integrated in power from `low` to `high`, on a fine logarithmic grid."""
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise MeasureError(f"{low:g} to {high:g} Hz lies outside the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    grid = np.logspace(math.log10(low), math.log10(high), points)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.asarray(density) ** 2)))
+    return float(math.sqrt(np.sum(np.diff(grid) * (power[1:] + power[:-1]) / 2)))
 
 
 def unwrapped_phase(frequency, response):
@@ -149,6 +245,25 @@ def peak_to_peak(time, signal, fundamental, periods):
         raise MeasureError(f"the record holds less than {periods} periods")
     window = signal[time >= start]
     return float(window.max() - window.min())
+
+
+def settling_time(time, signal, final, band, start, end):
+    """Time from `start` until the signal stays within `band` of `final`.
+
+    The record must reach `end`, the run's length. A signal still outside
+    the band there gives the record's length after `start`, so that a row
+    on it fails.
+    """
+    if time[-1] < end * (1 - 1e-6) or time[-1] <= start:
+        raise MeasureError(f"the record ends at {time[-1]:g} s, before the run's {end:g} s")
+    outside = np.abs(signal - final) > band
+    after = time >= start
+    if not np.any(outside & after):
+        return 0.0
+    last = np.nonzero(outside & after)[0][-1]
+    if last == len(time) - 1:
+        return float(time[-1] - start)
+    return float(time[last + 1] - start)
 
 
 # Output

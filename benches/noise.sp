@@ -21,5 +21,14 @@ iph in 0 dc 0 ac 1
 noise v(out) iph dec 20 5 200k
 setplot noise1
 wrdata noise.txt inoise_spectrum
+
+* Split the output noise at 100 Hz, 1 kHz and 5 kHz among the devices
+set filetype=ascii
+noise v(out) iph lin 1 100 100 1
+write noise_100.raw all
+noise v(out) iph lin 1 1k 1k 1
+write noise_1k.raw all
+noise v(out) iph lin 1 5k 5k 1
+write noise_5k.raw all
 .endc
 .end

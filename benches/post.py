@@ -32,14 +32,29 @@ def ac():
     measure.report(figures)
 
 
+# Blocks of the top level, by instance
+BLOCKS = {"xbias": "bias_gm", "xinbias": "inbias", "xcg": "cgstage", "xota": "ota", "xcap": "capfb",
+          "xpseudo": "pseudores", "xbuf": "buffer"}
+
+
 def noise():
-    """Input-referred current noise at 5 kHz and 10 Hz, in fA/rtHz."""
+    """Input-referred current noise at 100 Hz, 1 kHz, 5 kHz and 10 Hz in fA/rtHz, and each block's share at three of them."""
     table = measure.read_table(folder() / "noise.txt", 2)
     frequency, density = table[:, 0], table[:, 1]
-    measure.report({
+    figures = {
         "in_5k_fa": 1e15 * measure.value_at(frequency, density, 5e3),
+        "in_1k_fa": 1e15 * measure.value_at(frequency, density, 1e3),
+        "in_100_fa": 1e15 * measure.value_at(frequency, density, 100.0),
         "in_10_fa": 1e15 * measure.value_at(frequency, density, 10.0),
-    })
+        "in_int_pa": 1e12 * measure.integrated_rms(frequency, density, 10.0, 10e3),
+    }
+
+    # Split the output noise among the blocks at three frequencies
+    for label in ("100", "1k", "5k"):
+        shares = measure.block_shares(measure.read_raw(folder() / f"noise_{label}.raw"))
+        for instance, share in sorted(shares.items()):
+            figures[f"share_{label}_{BLOCKS.get(instance, instance)}_pct"] = share
+    measure.report(figures)
 
 
 def swing():
@@ -62,7 +77,22 @@ def loop():
     measure.report(figures)
 
 
-BENCHES = {"ac": ac, "noise": noise, "swing": swing, "loop": loop}
+# Length of each transient in benches/recovery.sp
+RECOVERY_RUN = 0.2
+
+
+def recovery():
+    """Time from power-up and from a 0 to 10 nA light step until OUT stays within 5 mV of its level."""
+    finals = measure.read_numbers(folder() / "finals.txt", 2)
+    figures = {}
+    for name, file, final, start in (("power_ms", "recovery_power.txt", finals[0], 0.0),
+                                     ("light_ms", "recovery_light.txt", finals[1], 1e-3)):
+        table = measure.read_table(folder() / file, 2)
+        figures[name] = 1e3 * measure.settling_time(table[:, 0], table[:, 1], final, 5e-3, start, RECOVERY_RUN)
+    measure.report(figures)
+
+
+BENCHES = {"ac": ac, "noise": noise, "swing": swing, "loop": loop, "recovery": recovery}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

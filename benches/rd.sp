@@ -11,7 +11,11 @@ iph in 0 dc 0
 xbias vdd 0 vbn vbp bias_gm
 xinbias vdd 0 vbn vbp sink vcg vrd replica replica inbias
 vsink in sink 0
-xcg vdd 0 in vcg vrd vbn d dl cgstage
+vvrd vrd vrd_cg 0
+xcg vdd 0 in vcg vrd_cg vbn d dl dlr cgstage
+
+* Probe D with an AC current for its capacitance
+itest 0 d dc 0 ac 0
 
 * Load DL as the OTA's input does
 cw_dl dl 0 5f
@@ -36,6 +40,22 @@ let vrd_mv = v(vrd) * 1e3
 let in_mv = v(in) * 1e3
 let dl_mv = v(dl) * 1e3
 print rd_drop_mv m1_vds_mv vrd_mv in_mv dl_mv
+
+* Read the servo's tail, its error and the gate currents into VRD
+let rd_gate_na = i(vvrd) * 1e9
+let replica_gate_na = @n.xinbias.xmrr.nsg13_lv_pmos[ige] * 1e9
+let tail_na = @n.xinbias.xmtl10.nsg13_lv_pmos[ids] * 1e9
+let tail_ratio = tail_na / (abs(rd_gate_na) + abs(replica_gate_na))
+let servo_error_mv = (v(replica) - v(xinbias.ref)) * 1e3
+print rd_gate_na replica_gate_na tail_na tail_ratio servo_error_mv
+
+* Read D's capacitance from its admittance at 1 MHz
+alter itest ac = 1
+ac lin 1 1meg 1meg
+let d_cap_ff = imag(1 / v(d)) / (2 * pi * 1e6) * 1e15
+print d_cap_ff
+alter itest ac = 0
+op
 
 * Take Rd's small-signal resistance from a small light step
 alter @iph[dc] = 0.2e-9

@@ -30,7 +30,9 @@ if step > 1e-6
 end
 set tramp = $&tramp
 set run_end = $&run_end
-tran $&step $&run_end uic
+* Let the step grow to 1 us once the ramp is over, because a 5 ns limit over
+* the whole millisecond made the 1 us ramp's run take minutes.
+tran $&step $&run_end 0 1u uic
 
 * Find the last time the core current leaves the 10 % band after 90 % of the supply
 let t90 = 0.9 * $tramp

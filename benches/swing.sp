@@ -23,8 +23,18 @@ print amplitude
 alter @iph[dc] = amplitude
 alter @iph[sin] = [ $&amplitude $&amplitude 1e3 ]
 
-* Run six periods and keep OUT for the last five
-tran 0.5u 6m
+* Read AO's level at the operating point
+op
+let ao_op = v(xdut.ao)
+
+* Let the pseudo-resistor's loop settle under the sine for four of its
+* slowest time constants, then keep OUT for the last five periods. A 10 us
+* step keeps 100 points a period, which the THD needs.
+tran 10u 86m 0 10u
+meas tran ao_mean avg v(xdut.ao) from=81m to=86m
+let ao_shift_mv = (ao_mean - op1.ao_op) * 1e3
+print ao_shift_mv
+linearize v(out)
 wrdata swing.txt v(out)
 .endc
 .end

@@ -89,6 +89,78 @@ to VDD hold both lines during the ramp, so the faulted core stays off and the
 planted fault is caught. The working core settles in 4.9 to 6.2 µs after a
 1 µs ramp (``startup`` bench).
 
+Pseudo-resistor spread a thousand times over the corners
+--------------------------------------------------------
+
+The back-to-back diode-connected pair conducted by subthreshold leakage at
+zero V_SG, so it measured 43 GΩ at tt, 1.2 TΩ at ss_cold and 1.2 GΩ at ff_hot.
+At ff_hot its pole with C1 sat near 500 Hz, and phase_flat read 44° and the
+pulse row 29 MΩ. The element is now a stack of four balanced PMOS pairs. Each
+gate sits one replica V_SG below a tap of a 2 MΩ rppd divider from AO to DLR,
+a copy of DL made by a second follower in cgstage, so every section sees a
+quarter of the swing and its conductance follows the replica current, which
+the core sets. ``pseudores_iv.sp`` gives 44, 43 and 24 GΩ (tt, ss_cold,
+ff_hot), so R times C1 stays between 11 and 24 ms.
+
+The first stack used 0.15 µm stack devices under wide replicas of a different
+length, and it spread ten times (3.3 to 32 GΩ). Stack and replica now use the
+same 0.3u/4u unit, three in series for a stack device and a hundred in parallel
+for a replica. Long 1u/32u stack devices were tried on the way and failed
+because their gate current, about 2 pA at ff_hot, both loaded FB and shunted
+the stack, which then stayed near 6 GΩ at every replica current.
+
+OTA loop lost its margin when C1 doubled
+----------------------------------------
+
+With C1 at two units the OTA drives twice the load, and the loop bench gave
+60.8°, 59.2° and 60.8° (tt, ss_cold, ff_hot). The Miller capacitor grew from
+11 to 14 µm a side, which gives 71.4°, 70.7° and 70.4° in the signoff run.
+
+Two-stage servo failed in the whole circuit
+-------------------------------------------
+
+A servo with an integrating 20 pF node behind an NMOS follower put Rd's servo
+near 0.3 Hz and cut the 1 kHz noise to 287 fA/√Hz at tt. In the whole circuit
+with the new pseudo-resistor its operating point at ss_cold left the servo at
+its rail (VRD at 0.92 V, D at 0.31 V, ``distia_op.sp``), and the follower
+passed VDD to VRD with only its body-effect gain, so the gain from VDD reached
+2.46 at tt. The one-stage servo is back, with the larger bias core, reference
+and sink filter that the same work brought (``doc/attempts/noise_1k-2.txt``).
+
+VRD under its headroom row after Rd doubled
+-------------------------------------------
+
+Rd and its replica went to 0.34u/51u, twice the area at the same W/L, and VRD
+at ff_hot with 1.08 V fell to 97.8 mV (``rd`` bench), under the 100 mV row,
+because the longer device has a lower threshold. Both now are 0.36u/51u, and
+VRD there is 127 mV.
+
+Recovery stays over 100 ms
+--------------------------
+
+The linear stack carries at most about 15 pA, so after power-up or a 10 nA
+light step FB crawls to DL. At tt the light step settles in about 200 ms and
+power-up leaves the OTA railed for the whole 200 ms run. Eight pairs and a
+reset of C1 released 0.7 ms after the core starts were tried, and the power-up
+stayed railed because DL keeps moving for tens of milliseconds behind the bias
+filters. The three attempts are in ``doc/attempts/recovery-1.txt`` to ``-3.txt``.
+
+Layout traps met
+----------------
+
+* KLayout exits 0 after ``raise SystemExit("text")``, so a failed check in a
+  layout script left an old GDS in place. The scripts exit with 1.
+* A single kit ``via_stack`` leaves inner Metal2 to Metal4 pads of 0.058 µm²,
+  under the 0.144 µm² minimum area. The OTA and input stage scripts draw a
+  larger pad on each inner layer.
+* On a 0.15 µm device the PCell's Metal1 stripes sit inside the contact
+  squares, so stripe extensions drawn from the Activ's top edge missed them
+  and left MFK open in LVS. They now start from the Activ's bottom edge.
+* A full-length well-tie strip on Rd put 15.4 fF on D. Three short ties bring
+  D's wiring to 11.8 fF.
+* Runs of ``signoff sim`` for the same bench at different corners share one
+  run folder, which each run empties first, so they must not run together.
+
 Build and simulator traps met
 -----------------------------
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of distia was reviewed before any circuit was drawn, and a second
-review of the plan added two cases. Each finding below is kept with its
+review of the plan added two cases. A third review, after the first
+circuit, added findings 13 to 23. Each finding below is kept with its
 failing case, its severity, the fix that was made and the bench or run that
 covers it. The "Status" column says whether that run exists now or comes with
 later work. Row and bench names are those of ``signoff/distia.toml``.
@@ -121,16 +122,13 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - An asymmetric pseudo-resistor moves AO's mean under a sustained
        0.2 V sine, which a 5 ms run from .op cannot show.
      - serious
-     - The pseudo-resistor is a symmetric back-to-back pair, whose
-       asymmetry at ±0.2 V is below 1e-4 at all three corners
-       (``benches/blocks/pseudores_iv.sp``). The FB gate current still biases
-       it off its symmetric point, by 0.15 V at ss_cold, and there the mean
-       current under a 0.18 V sine would move AO down by about 80 mV
-       (``benches/blocks/pseudores_sine.sp``). At tt and ff_hot the move is
-       below 1 mV.
-     - Starting the swing run from the settled AO level is not built yet, and
-       is listed as pending.
-     - still open
+     - The pseudo-resistor is a linear stack whose sections each see a
+       quarter of the swing, and the swing run lets AO settle under the sine
+       for 81 ms (four of the element's slowest time constants) before it
+       takes THD over the last five periods.
+     - rows ``swing``, ``thd`` and ``thd_mismatch``, figure
+       ``swing.ao_shift_mv``
+     - built
    * - R2.2
      - The servo that sets VRD has no stability check, and its ringing would
        be hidden by VRD's filter.
@@ -138,4 +136,86 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - A loop-gain run of the servo, broken between its replica and its
        sensing gate, with the real filter and Rd's gate as load.
      - row ``servo_stability`` (loop bench), at least 60° at every corner
+     - built
+   * - 13
+     - The pseudo-resistor spreads a thousand times, so at ff_hot its pole
+       near 500 Hz fails phase_flat and the pulse row, and at ss_cold a light
+       step takes 2 s.
+     - serious
+     - A linear stack of four balanced pairs, each gate biased from a
+       replica at a tap of a divider from AO to DLR, with R from 24 to
+       44 GΩ over the corners. Recovery is still over 100 ms.
+     - rows ``phase_flat``, ``function``, ``recovery_power`` and
+       ``recovery_light``, ``pseudores_iv.sp`` at every corner
+     - built, recovery pending
+   * - 14
+     - FB's gate current is ten times its budget and sets AO 150 mV off FB.
+     - serious
+     - R chosen so that AO - FB stays within 50 mV with that current.
+       The FB current itself is out of reach (three attempts).
+     - rows ``ao_fb``, ``ao_fb_mismatch``, ``fb_leakage``
+     - built, fb_leakage pending
+   * - 15
+     - Bias-core flicker reaches the input below 2 kHz, 448 fA/√Hz at 1 kHz.
+     - serious
+     - Bias core and reference 16 times larger, Rd twice, sink filter sized
+       from its gate current. The 1 kHz row is still missed, mostly by the
+       OTA's input pair.
+     - row ``noise_1k``, noise bench's ``in_100_fa`` and ``share_1k_*``
+     - built, noise_1k pending
+   * - 16
+     - Noise at 5 kHz holds by 0.5 dB on the schematic.
+     - serious
+     - Quieter bias lines, and noise_5k run on the extracted core.
+     - row ``noise_5k`` with cgstage, ota and capfb extracted
+     - built
+   * - 17
+     - A larger C1 or a lower ratio loses the OTA loop's phase margin.
+     - serious
+     - C1 at two units with the ratio kept at 49, Miller capacitor from 11 to
+       14 µm a side.
+     - row ``stability`` at every corner
+     - built
+   * - 18
+     - A lower I_B clips the pulse row and starves Rd.
+     - serious
+     - I_B kept near 80 nA, a row on Zt's upper bound.
+     - rows ``zt_5k_light_max`` and ``rd_ratio``
+     - built
+   * - 19
+     - A saturating balanced pair moves AO by 101 mV under the full sine at
+       ff_hot.
+     - serious
+     - The four-section stack, and the swing run from the settled level.
+     - rows ``swing``, ``thd``, ``thd_mismatch``, figure
+       ``swing.ao_shift_mv``
+     - built
+   * - 20
+     - Rd's gate current rules out a high-resistance gate feed and steers
+       the servo's tail.
+     - serious
+     - Rd's gate on VRD only, servo tail at least five times the gate
+       currents of Rd and its replica.
+     - row ``servo_tail`` at ff_hot, ``rd`` bench's gate currents and
+       servo error
+     - built
+   * - 21
+     - The swing bench fixes its amplitude, so the largest swing at 1 % THD
+       is unknown.
+     - minor
+     - A make target that raises the amplitude until THD reaches 1 %.
+     - not built yet
+     - pending
+   * - 22
+     - VRD runs out of range at ss, 70 °C and 1.08 V.
+     - minor
+     - Rd at 0.36u/51u. VRD at 127 mV at ff_hot with 1.08 V.
+     - row ``vrd_headroom``, ``doc/crossings.rst`` (not written yet)
+     - partly built
+   * - 23
+     - The loop bench rewires the top level by hand.
+     - minor
+     - A test compares the loop deck's instances, nets and wire loads with
+       the top level's, apart from the two breaks.
+     - ``tests/test_loop_wiring.py``
      - built

@@ -12,24 +12,26 @@ xbias VDD VSS VBN VBP bias_gm
 xinbias VDD VSS VBN VBP IN VCG VRD REPLICA REPLICA inbias
 
 * Input stage
-xcg VDD VSS IN VCG VRD VBN D DL cgstage
+xcg VDD VSS IN VCG VRD VBN D DL DLR cgstage
 
 * Capacitive gain stage
 xota VDD VSS DL FB AO VBN ota
 xcap VDD VSS AO FB capfb
-xpseudo AO FB pseudores
+xpseudo VDD VSS VBP AO FB DL DLR pseudores
 
 * Output buffer
 xbuf VDD VSS AO OUT VBN buffer
 
-* Wire loads: bias lines run across the block, signal nets are short
+* Wire loads between blocks: bias lines run across the block, signal nets are
+* short. The drawn blocks (cgstage, ota, capfb) bring their own wiring from
+* extraction, so D, which lies wholly inside cgstage, has no load here.
 cw_vbn VBN VSS 20f
 cw_vbp VBP VDD 10f
 cw_vcg VCG VSS 5f
 cw_vrd VRD VDD 5f
 cw_in IN VSS 10f
-cw_d D VSS 3f
 cw_dl DL VSS 5f
+cw_dlr DLR VSS 5f
 cw_fb FB VSS 10f
 cw_ao AO VSS 8f
 cw_out OUT VSS 10f

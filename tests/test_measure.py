@@ -255,11 +255,97 @@ def test_post_noise_interpolates_on_log_frequency(tmp_path):
     frequency = np.logspace(0, 6, 121)
     density = 1e-13 * np.sqrt(1 + 1e3 / frequency)
     np.savetxt(tmp_path / "noise.txt", np.column_stack([frequency, density]))
+    for label in ("100", "1k", "5k"):
+        (tmp_path / f"noise_{label}.raw").write_text((CASES / "noise_1k_two_blocks.raw").read_text())
     done = run_post("noise", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
     assert float(figures["in_5k_fa"]) == pytest.approx(100 * math.sqrt(1.2), rel=0.01)
+    assert float(figures["in_1k_fa"]) == pytest.approx(100 * math.sqrt(2), rel=0.01)
+    assert float(figures["in_100_fa"]) == pytest.approx(100 * math.sqrt(11), rel=0.01)
     assert float(figures["in_10_fa"]) == pytest.approx(100 * math.sqrt(101), rel=0.01)
+    assert float(figures["in_int_pa"]) == pytest.approx(0.1 * math.sqrt(9990 + 1e3 * math.log(1000)), rel=0.01)
+    assert float(figures["share_1k_ota_pct"]) == pytest.approx(100 * 16 / 18, rel=1e-3)
+
+
+# Integrated noise
+
+def test_integral_of_a_flat_spectrum():
+    frequency = np.logspace(0, 5, 101)
+    density = np.full_like(frequency, 1e-13)
+    assert measure.integrated_rms(frequency, density, 10.0, 10e3) == pytest.approx(1e-13 * math.sqrt(9990), rel=1e-3)
+
+
+def test_integral_of_a_flicker_spectrum():
+    frequency = np.logspace(0, 5, 101)
+    density = 1e-12 / np.sqrt(frequency)
+    assert measure.integrated_rms(frequency, density, 10.0, 10e3) == pytest.approx(1e-12 * math.sqrt(math.log(1000)), rel=1e-3)
+
+
+def test_integral_refuses_a_band_outside_the_sweep():
+    frequency = np.logspace(2, 5, 31)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.integrated_rms(frequency, np.ones_like(frequency), 10.0, 10e3)
+
+
+# Noise split among blocks
+
+def test_block_shares_count_device_totals_in_power():
+    shares = measure.block_shares(measure.read_raw(CASES / "noise_1k_two_blocks.raw"))
+
+    # The OTA device counts by its total (4 uV), not by its parts, and terms add in power
+    assert shares["xota"] == pytest.approx(100 * 16 / 18, rel=1e-4)
+    assert shares["xinbias"] == pytest.approx(100 * 1 / 18, rel=1e-4)
+    assert shares["xcg"] == pytest.approx(100 * 1 / 18, rel=1e-4)
+    assert sum(shares.values()) == pytest.approx(100)
+
+
+def test_block_shares_refuse_a_split_that_misses_the_total():
+    with pytest.raises(measure.MeasureError, match="adds up"):
+        measure.block_shares(measure.read_raw(CASES / "noise_1k_wrong_sum.raw"))
+
+
+def test_read_raw_refuses_garbled_and_missing_files(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_raw(CASES / "noise_1k_garbled.raw")
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_raw(tmp_path / "none.raw")
+    (tmp_path / "short.raw").write_text("Title: x\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\nValues:\n 0\t1e3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "short.raw")
+
+
+# Settling
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_of_an_exponential(sign):
+    time = np.linspace(0, 0.2, 20001)
+    start, tau, final = 1e-3, 10e-3, 0.5
+    signal = np.where(time < start, final - sign * 0.3, final - sign * 0.3 * np.exp(-(time - start) / tau))
+    expected = tau * math.log(0.3 / 5e-3)
+    assert measure.settling_time(time, signal, final, 5e-3, start, 0.2) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_time_of_a_signal_that_never_settles_is_the_record():
+    time = np.linspace(0, 0.2, 2001)
+    signal = np.full_like(time, 0.8)
+    assert measure.settling_time(time, signal, 0.5, 5e-3, 0.0, 0.2) == pytest.approx(0.2)
+
+
+def test_settling_time_refuses_a_record_that_ends_before_the_event():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(measure.MeasureError, match="ends"):
+        measure.settling_time(time, time, 0.5, 5e-3, 2e-3, 0.2)
+
+
+def test_post_recovery_refuses_a_short_run(tmp_path):
+    (tmp_path / "finals.txt").write_text("0.5 0.45\n")
+    time = np.linspace(1e-7, 0.2, 2001)
+    np.savetxt(tmp_path / "recovery_power.txt", np.column_stack([time, 0.5 + 0.2 * np.exp(-time / 5e-3)]))
+    np.savetxt(tmp_path / "recovery_light.txt", np.column_stack([time[:50], np.full(50, 0.5)]))
+    done = run_post("recovery", tmp_path)
+    assert done.returncode == 1
+    assert "ends" in done.stderr
 
 
 def test_post_rejects_an_unknown_bench(tmp_path):

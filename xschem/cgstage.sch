@@ -12,14 +12,15 @@ C {ipin.sym} -400 -320 0 0 {name=p5 lab=VRD}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=VBN}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=D}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=DL}
+C {opin.sym} -400 -240 0 0 {name=p9 lab=DLR}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {common gate, weak inversion, short for small drain cap, 1/16 of MCR to keep IN low} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=D}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VCG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MRD l=36u w=0.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Rd triode, 8.6 um2 for flicker, W/L for VRD 0.1 V at ff_hot_low, well on D so the body halves the square-law term} 300 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MRD l=51u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Rd triode, 18 um2 for flicker, W/L for VRD 0.1 V at ff_hot_low, well on D so the body halves the square-law term} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VRD}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=D}
@@ -52,3 +53,21 @@ C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CFK model=cap_cmim w=36.5e-6 l=36.5e
 T {2 pF, keeps bias line noise out of DL, VBNF on the bottom plate} 1600 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 -30 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 1560 30 0 1 {name=l26 lab=VBNF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 0 {name=MLSR l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of MLS for the pseudo-resistor's divider, keeps its signal current off DL} 560 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 270 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 500 300 0 0 {name=l28 lab=D}
+C {lab_pin.sym} 540 330 0 1 {name=l29 lab=DLR}
+C {lab_pin.sym} 540 300 0 1 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 300 0 0 {name=MLRK1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of MLK1, so DLR sits at DL} 820 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 270 0 1 {name=l31 lab=DLR}
+C {lab_pin.sym} 760 300 0 0 {name=l32 lab=VBNF}
+C {lab_pin.sym} 800 330 0 1 {name=l33 lab=mlrk_1}
+C {lab_pin.sym} 800 300 0 1 {name=l34 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 300 0 0 {name=MLRK2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of MLK2} 1080 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 270 0 1 {name=l35 lab=mlrk_1}
+C {lab_pin.sym} 1020 300 0 0 {name=l36 lab=VBNF}
+C {lab_pin.sym} 1060 330 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 1060 300 0 1 {name=l38 lab=VSS}

@@ -13,61 +13,61 @@ C {opin.sym} -400 -300 0 0 {name=p6 lab=VCG}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=VRD}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=REPLICA}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=SENSE}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB1 l=4u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {I_B source, 10 units of W 1.68u for 80 nA, 5 % over 1.6u for the long-stack offset} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB1 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I_B source, 10 in series of W 1.25u for 79 nA at tt from the stacked core} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=mpb_1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MPB2 l=4u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MPB2 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=mpb_1}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=mpb_2}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPB3 l=4u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPB3 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 560 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=mpb_2}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=VBP}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=mpb_3}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MPB4 l=4u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MPB4 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 820 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=mpb_3}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=mpb_4}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPB5 l=4u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPB5 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 1080 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=mpb_4}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=mpb_5}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPB6 l=4u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPB6 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 1340 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=mpb_5}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=mpb_6}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPB7 l=4u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPB7 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 1600 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -30 0 1 {name=l25 lab=mpb_6}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=VBP}
 C {lab_pin.sym} 1580 30 0 1 {name=l27 lab=mpb_7}
 C {lab_pin.sym} 1580 0 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MPB8 l=4u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MPB8 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 1860 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 -30 0 1 {name=l29 lab=mpb_7}
 C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=VBP}
 C {lab_pin.sym} 1840 30 0 1 {name=l31 lab=mpb_8}
 C {lab_pin.sym} 1840 0 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPB9 l=4u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPB9 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 40 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 190 0 1 {name=l33 lab=mpb_8}
 C {lab_pin.sym} -20 220 0 0 {name=l34 lab=VBP}
 C {lab_pin.sym} 20 250 0 1 {name=l35 lab=mpb_9}
 C {lab_pin.sym} 20 220 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPB10 l=4u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPB10 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 300 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 190 0 1 {name=l37 lab=mpb_9}
 C {lab_pin.sym} 240 220 0 0 {name=l38 lab=VBP}
@@ -101,20 +101,8 @@ C {lab_pin.sym} 1580 190 0 1 {name=l55 lab=SINKR}
 C {lab_pin.sym} 1540 220 0 0 {name=l56 lab=SINKRG}
 C {lab_pin.sym} 1580 250 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 1580 220 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 220 0 0 {name=MFSR l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pseudo-resistor matching MFS per gate} 1860 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1840 190 0 1 {name=l59 lab=SINKR}
-C {lab_pin.sym} 1800 220 0 0 {name=l60 lab=SINKR}
-C {lab_pin.sym} 1840 250 0 1 {name=l61 lab=SINKRG}
-C {lab_pin.sym} 1840 220 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MFS l=10u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink gate filter pseudo-resistor, twice MFSR for the leakage of two gates} 40 370 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 410 0 1 {name=l63 lab=SINKR}
-C {lab_pin.sym} -20 440 0 0 {name=l64 lab=SINKR}
-C {lab_pin.sym} 20 470 0 1 {name=l65 lab=SINKG}
-C {lab_pin.sym} 20 440 0 1 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 260 440 0 0 {name=CSINK model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
-T {sink gate filter capacitor, SINKG on the bottom plate} 300 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 440 0 0 {name=CSINK model=cap_cmim w=141.4e-6 l=141.4e-6 m=1 spiceprefix=X}
+T {30 pF sink gate filter, MSK's gate current through MFS puts the corner at 60 Hz at ff_hot, SINKG on the bottom plate} 300 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 410 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 260 470 0 1 {name=l68 lab=SINKG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=MSK l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -123,40 +111,22 @@ C {lab_pin.sym} 540 410 0 1 {name=l69 lab=IN}
 C {lab_pin.sym} 500 440 0 0 {name=l70 lab=SINKG}
 C {lab_pin.sym} 540 470 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 540 440 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MRS l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of I_B for the Rd replica, on the filtered sink gate} 820 370 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 410 0 1 {name=l73 lab=REPLICA}
-C {lab_pin.sym} 760 440 0 0 {name=l74 lab=SINKG}
-C {lab_pin.sym} 800 470 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 800 440 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=MRR l=36u w=0.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Rd replica, same W, L, orientation and well as MRD} 1340 370 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 410 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 1280 440 0 0 {name=l82 lab=VRD}
-C {lab_pin.sym} 1320 470 0 1 {name=l83 lab=REPLICA}
-C {lab_pin.sym} 1320 440 0 1 {name=l84 lab=REPLICA}
-C {sg13g2_pr/rppd.sym} 1560 440 0 0 {name=RREF1 w=0.5e-6 l=96e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
-T {reference resistor, 200 kOhm in total} 1600 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 440 0 0 {name=RREF1 w=0.5e-6 l=85e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+T {reference resistor, 177 kOhm in total, 0.2 V at the core current} 1600 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 410 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 1560 470 0 1 {name=l86 lab=ref_1}
-C {sg13g2_pr/rppd.sym} 1820 440 0 0 {name=RREF2 w=0.5e-6 l=96e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 440 0 0 {name=RREF2 w=0.5e-6 l=85e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
 T {reference segment} 1860 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 410 0 1 {name=l87 lab=ref_1}
 C {lab_pin.sym} 1820 470 0 1 {name=l88 lab=ref_2}
-C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=RREF3 w=0.5e-6 l=96e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=RREF3 w=0.5e-6 l=85e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
 T {reference segment} 40 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 630 0 1 {name=l89 lab=ref_2}
 C {lab_pin.sym} 0 690 0 1 {name=l90 lab=ref_3}
-C {sg13g2_pr/rppd.sym} 260 660 0 0 {name=RREF4 w=0.5e-6 l=96e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 660 0 0 {name=RREF4 w=0.5e-6 l=85e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
 T {reference segment} 300 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 630 0 1 {name=l91 lab=ref_3}
 C {lab_pin.sym} 260 690 0 1 {name=l92 lab=REF}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=MREF l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reference current, one bias unit, 1 uA} 560 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 540 630 0 1 {name=l93 lab=REF}
-C {lab_pin.sym} 500 660 0 0 {name=l94 lab=VBN}
-C {lab_pin.sym} 540 690 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 540 660 0 1 {name=l96 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 660 0 0 {name=MFLS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sense level shift, short L for large Vgs} 820 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 630 0 1 {name=l97 lab=VDD}
@@ -349,18 +319,58 @@ C {lab_pin.sym} 540 1510 0 1 {name=l221 lab=mtl_9}
 C {lab_pin.sym} 500 1540 0 0 {name=l222 lab=VBP}
 C {lab_pin.sym} 540 1570 0 1 {name=l223 lab=TAIL}
 C {lab_pin.sym} 540 1540 0 1 {name=l224 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1540 0 0 {name=MPA l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {servo pair, sense side, well on tail for headroom} 820 1470 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 1510 0 1 {name=l225 lab=TAIL}
-C {lab_pin.sym} 760 1540 0 0 {name=l226 lab=SSH}
-C {lab_pin.sym} 800 1570 0 1 {name=l227 lab=MIR}
-C {lab_pin.sym} 800 1540 0 1 {name=l228 lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1540 0 0 {name=MPBR l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {servo pair, reference side} 1080 1470 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1060 1510 0 1 {name=l229 lab=TAIL}
-C {lab_pin.sym} 1020 1540 0 0 {name=l230 lab=RSH}
-C {lab_pin.sym} 1060 1570 0 1 {name=l231 lab=VRD}
-C {lab_pin.sym} 1060 1540 0 1 {name=l232 lab=TAIL}
+C {sg13g2_pr/cap_cmim.sym} 1820 1540 0 0 {name=CVRD model=cap_cmim w=141.4e-6 l=141.4e-6 m=1 spiceprefix=X}
+T {30 pF on VRD, returned to VDD, filters the follower's noise above 2 kHz} 1860 1470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 1510 0 1 {name=l241 lab=VDD}
+C {lab_pin.sym} 1820 1570 0 1 {name=l242 lab=VRD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 220 0 0 {name=MFSR l=10u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pseudo-resistor for the two replica gates, twice MFS so the drops match} 1860 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1840 190 0 1 {name=lx1 lab=SINKR}
+C {lab_pin.sym} 1800 220 0 0 {name=lx2 lab=SINKR}
+C {lab_pin.sym} 1840 250 0 1 {name=lx3 lab=SINKRG}
+C {lab_pin.sym} 1840 220 0 1 {name=lx4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MFS l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink gate filter pseudo-resistor, carries the gate current of MSK alone} 40 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 410 0 1 {name=lx5 lab=SINKR}
+C {lab_pin.sym} -20 440 0 0 {name=lx6 lab=SINKR}
+C {lab_pin.sym} 20 470 0 1 {name=lx7 lab=SINKG}
+C {lab_pin.sym} 20 440 0 1 {name=lx8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MRS l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of I_B for the Rd replica, on the replica gate so the sink filter carries one gate} 820 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 410 0 1 {name=lx9 lab=REPLICA}
+C {lab_pin.sym} 760 440 0 0 {name=lx10 lab=SINKRG}
+C {lab_pin.sym} 800 470 0 1 {name=lx11 lab=VSS}
+C {lab_pin.sym} 800 440 0 1 {name=lx12 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=MRR l=51u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Rd replica, same W, L, orientation and well as MRD} 1340 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 410 0 1 {name=lx13 lab=VDD}
+C {lab_pin.sym} 1280 440 0 0 {name=lx14 lab=VRD}
+C {lab_pin.sym} 1320 470 0 1 {name=lx15 lab=REPLICA}
+C {lab_pin.sym} 1320 440 0 1 {name=lx16 lab=REPLICA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MREF1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference current, a copy of the core diode stack, 16 units in area for flicker} 40 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1730 0 1 {name=lx17 lab=REF}
+C {lab_pin.sym} -20 1760 0 0 {name=lx18 lab=VBN}
+C {lab_pin.sym} 20 1790 0 1 {name=lx19 lab=mref_1}
+C {lab_pin.sym} 20 1760 0 1 {name=lx20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1760 0 0 {name=MREF2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference stack, see MREF1} 300 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 1730 0 1 {name=lx21 lab=mref_1}
+C {lab_pin.sym} 240 1760 0 0 {name=lx22 lab=VBN}
+C {lab_pin.sym} 280 1790 0 1 {name=lx23 lab=mref_2}
+C {lab_pin.sym} 280 1760 0 1 {name=lx24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1760 0 0 {name=MREF3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference stack, see MREF1} 560 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 1730 0 1 {name=lx25 lab=mref_2}
+C {lab_pin.sym} 500 1760 0 0 {name=lx26 lab=VBN}
+C {lab_pin.sym} 540 1790 0 1 {name=lx27 lab=mref_3}
+C {lab_pin.sym} 540 1760 0 1 {name=lx28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1760 0 0 {name=MREF4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference stack, see MREF1} 820 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1730 0 1 {name=lx29 lab=mref_3}
+C {lab_pin.sym} 760 1760 0 0 {name=lx30 lab=VBN}
+C {lab_pin.sym} 800 1790 0 1 {name=lx31 lab=VSS}
+C {lab_pin.sym} 800 1760 0 1 {name=lx32 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1540 0 0 {name=MNA l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {servo mirror diode} 1340 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 1510 0 1 {name=l233 lab=MIR}
@@ -373,7 +383,15 @@ C {lab_pin.sym} 1580 1510 0 1 {name=l237 lab=VRD}
 C {lab_pin.sym} 1540 1540 0 0 {name=l238 lab=MIR}
 C {lab_pin.sym} 1580 1570 0 1 {name=l239 lab=VSS}
 C {lab_pin.sym} 1580 1540 0 1 {name=l240 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1820 1540 0 0 {name=CVRD model=cap_cmim w=141.4e-6 l=141.4e-6 m=1 spiceprefix=X}
-T {VRD dominant pole, 30 pF, returned to VDD, servo noise at 5 kHz falls with it} 1860 1470 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 1510 0 1 {name=l241 lab=VDD}
-C {lab_pin.sym} 1820 1570 0 1 {name=l242 lab=VRD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1540 0 0 {name=MPA l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {servo pair, sense side, well on tail for headroom} 820 1470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1510 0 1 {name=l225 lab=TAIL}
+C {lab_pin.sym} 760 1540 0 0 {name=l226 lab=SSH}
+C {lab_pin.sym} 800 1570 0 1 {name=l227 lab=MIR}
+C {lab_pin.sym} 800 1540 0 1 {name=l228 lab=TAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1540 0 0 {name=MPBR l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {servo pair, reference side} 1080 1470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 1510 0 1 {name=l229 lab=TAIL}
+C {lab_pin.sym} 1020 1540 0 0 {name=l230 lab=RSH}
+C {lab_pin.sym} 1060 1570 0 1 {name=l231 lab=VRD}
+C {lab_pin.sym} 1060 1540 0 1 {name=l232 lab=TAIL}

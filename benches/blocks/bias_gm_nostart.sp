@@ -15,7 +15,7 @@ XLOADN vddl vbn 0 0 sg13_lv_nmos w=20u l=4u ng=1 m=1
 XLOADP 0 vbp vddl vddl sg13_lv_pmos w=40u l=4u ng=1 m=1
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(xbias.degen) v(xbias.start) @n.xbias.xmdegen.nsg13_lv_nmos[ids]
+.save v(vdd) v(xbias.degen) v(xbias.start) @n.xbias.xmdegen4.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
@@ -24,7 +24,7 @@ set wr_singlescale
 * The open start-up leaves the zero state as an answer, so set the running one.
 nodeset v(vbn)=0.4 v(vbp)=0.5
 op
-let resistance = v(xbias.degen) / @n.xbias.xmdegen.nsg13_lv_nmos[ids]
+let resistance = v(xbias.degen) / @n.xbias.xmdegen4.nsg13_lv_nmos[ids]
 let iop = v(xbias.degen) / resistance
 set resistance = "$&resistance"
 set iop = "$&iop"

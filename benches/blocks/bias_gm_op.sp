@@ -23,12 +23,12 @@ XCOPYP copyp vbp vddl vddl sg13_lv_pmos w=2u l=4u ng=1 m=1
 op
 
 * Report the core
-let resistance = v(xbias.degen) / @n.xbias.xmdegen.nsg13_lv_nmos[ids]
+let resistance = v(xbias.degen) / @n.xbias.xmdegen4.nsg13_lv_nmos[ids]
 let core_ua = v(xbias.degen) / resistance * 1e6
 let supply_ua = -i(vdd) * 1e6
 let startup_ua = @n.xbias.xmpullup.nsg13_lv_pmos[ids] * 1e6
-let ndiode_ua = @n.xbias.xmndiode.nsg13_lv_nmos[ids] * 1e6
-let pdiode_ua = @n.xbias.xmpdiode.nsg13_lv_pmos[ids] * 1e6
+let ndiode_ua = @n.xbias.xmndiode1.nsg13_lv_nmos[ids] * 1e6
+let pdiode_ua = @n.xbias.xmpdiode4.nsg13_lv_pmos[ids] * 1e6
 let copyn_ua = -i(vcopyn) * 1e6
 let copyp_ua = i(vcopyp) * 1e6
 echo op: degen_v $&v(xbias.degen) resistance_ohm $&resistance core_ua $&core_ua

@@ -12,11 +12,11 @@ print in_fa gain
 
 * refer each device to the photocurrent, in fA/rtHz
 echo "contributions referred to the photocurrent (fA/rtHz)"
-foreach v onoise_n.xcg.xm1.nsg13_lv_nmos onoise_n.xcg.xmls.nsg13_lv_nmos onoise_n.xcg.xmlk1.nsg13_lv_nmos onoise_n.xcg.xmlk2.nsg13_lv_nmos onoise_n.xinb.xmsk.nsg13_lv_nmos onoise_n.xinb.xmsr.nsg13_lv_nmos onoise_n.xinb.xmfs.nsg13_lv_nmos onoise_n.xinb.xmfsr.nsg13_lv_nmos onoise_n.xinb.xmcr.nsg13_lv_nmos onoise_n.xinb.xmfc.nsg13_lv_nmos onoise_n.xinb.xmfcr.nsg13_lv_nmos onoise_n.xinb.xmrs.nsg13_lv_nmos onoise_n.xinb.xmfls.nsg13_lv_nmos onoise_n.xinb.xmflr.nsg13_lv_nmos onoise_n.xinb.xmref.nsg13_lv_nmos onoise_n.xinb.xmna.nsg13_lv_nmos onoise_n.xinb.xmnb.nsg13_lv_nmos onoise_n.xinb.xmflsk1.nsg13_lv_nmos onoise_n.xinb.xmflrk1.nsg13_lv_nmos onoise_n.xcg.xmfk.nsg13_lv_nmos onoise_n.xbias.xmndiode.nsg13_lv_nmos onoise_n.xbias.xmdegen.nsg13_lv_nmos
+foreach v onoise_n.xcg.xm1.nsg13_lv_nmos onoise_n.xcg.xmls.nsg13_lv_nmos onoise_n.xcg.xmlk1.nsg13_lv_nmos onoise_n.xcg.xmlk2.nsg13_lv_nmos onoise_n.xinb.xmsk.nsg13_lv_nmos onoise_n.xinb.xmsr.nsg13_lv_nmos onoise_n.xinb.xmfs.nsg13_lv_nmos onoise_n.xinb.xmfsr.nsg13_lv_nmos onoise_n.xinb.xmcr.nsg13_lv_nmos onoise_n.xinb.xmfc.nsg13_lv_nmos onoise_n.xinb.xmfcr.nsg13_lv_nmos onoise_n.xinb.xmrs.nsg13_lv_nmos onoise_n.xinb.xmfls.nsg13_lv_nmos onoise_n.xinb.xmflr.nsg13_lv_nmos onoise_n.xinb.xmref1.nsg13_lv_nmos onoise_n.xinb.xmna.nsg13_lv_nmos onoise_n.xinb.xmnb.nsg13_lv_nmos onoise_n.xinb.xmflsk1.nsg13_lv_nmos onoise_n.xinb.xmflrk1.nsg13_lv_nmos onoise_n.xcg.xmfk.nsg13_lv_nmos onoise_n.xbias.xmndiode1.nsg13_lv_nmos onoise_n.xbias.xmdegen1.nsg13_lv_nmos
   let c = $v / gain * 1e15
   echo "$v $&c"
 end
-foreach v onoise_n.xcg.xmrd.nsg13_lv_pmos onoise_n.xinb.xmrr.nsg13_lv_pmos onoise_n.xinb.xmpa.nsg13_lv_pmos onoise_n.xinb.xmpbr.nsg13_lv_pmos onoise_n.xinb.xmpb1.nsg13_lv_pmos onoise_n.xinb.xmtl1.nsg13_lv_pmos onoise_n.xbias.xmmirror.nsg13_lv_pmos onoise_n.xbias.xmpdiode.nsg13_lv_pmos
+foreach v onoise_n.xcg.xmrd.nsg13_lv_pmos onoise_n.xinb.xmrr.nsg13_lv_pmos onoise_n.xinb.xmpa.nsg13_lv_pmos onoise_n.xinb.xmpbr.nsg13_lv_pmos onoise_n.xinb.xmpb1.nsg13_lv_pmos onoise_n.xinb.xmtl1.nsg13_lv_pmos onoise_n.xbias.xmmirror1.nsg13_lv_pmos onoise_n.xbias.xmpdiode1.nsg13_lv_pmos
   let c = $v / gain * 1e15
   echo "$v $&c"
 end

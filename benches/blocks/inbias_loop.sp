@@ -1,14 +1,14 @@
 * Rd servo loop gain
 .include inbias_fixture.inc
 
-* break the loop between REPLICA and SENSE
-LBREAK replica sense 1e9
+* break the loop between REPLICA and SENSE, open down to 1e-4 Hz
+LBREAK replica sense 1e13
 CBREAK sense drive 1
 VDRIVE drive 0 0 AC 1
 
 .control
 alter IPH ac = 0
-ac dec 40 0.01 100meg
+ac dec 40 1e-4 100meg
 let loop = -v(replica) / v(sense)
 let loopmag = mag(loop)
 let loopdb = db(loop)

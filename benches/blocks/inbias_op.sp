@@ -3,7 +3,7 @@
 VLOOP replica sense 0
 
 * current a copy of Rd carries with D at M1's limit, 0.15 V above IN
-XMSAT vddf vrd dsat dsat sg13_lv_pmos w=0.24u l=36u ng=1 m=1
+XMSAT vddf vrd dsat dsat sg13_lv_pmos w=0.36u l=51u ng=1 m=1
 ESAT dsat floor in 0 1
 VFLOOR floor 0 0.15
 
@@ -40,6 +40,15 @@ foreach light 0 10n
   print ib biasratio ibratio ird isat pinchmargin rdc servoerror icgstage iinbias
   print v(replica) v(xinb.ref) v(xinb.sinkr) v(xinb.sinkg) v(xinb.vcgr) v(xinb.tail)
   if $light = 0
+    * Report the servo, its gate current load and its headroom
+    let igate_rd = abs(@n.xcg.xmrd.nsg13_lv_pmos[ige])
+    let igate_rr = abs(@n.xinb.xmrr.nsg13_lv_pmos[ige])
+    let igate_vrd = igate_rd + igate_rr
+    let itail = @n.xinb.xmtl10.nsg13_lv_pmos[ids]
+    let tailratio = itail / igate_vrd
+    let vrdheadroom = v(vrd)
+    echo "servo: VRD, gate currents into VRD, tail against them"
+    print vrdheadroom igate_rd igate_rr igate_vrd itail tailratio servoerror
     let rsmall = (v(d) - op1.dstep) / 0.5n
     let rratio = rsmall / rdc
     print rsmall rratio

@@ -1,0 +1,35 @@
+* distia swing at a chosen output amplitude
+.include ../../build/cells/bias_gm.spice
+.include ../../build/cells/inbias.spice
+.include ../../build/cells/cgstage.spice
+.include ../../build/cells/ota.spice
+.include ../../build/cells/capfb.spice
+.include ../../build/cells/pseudores.spice
+.include ../../build/cells/buffer.spice
+.include ../../netlist/distia.spice
+.include ../photodiode.spice
+
+* The output peak comes from an extra .param line, for example
+* scripts/block_sim benches/blocks/swing_sweep.sp tt_low ".param peak=0.2".
+vdd vdd 0 {vdd}
+xdut vdd 0 in out distia
+cload out 0 2p
+xdiode in 0 photodiode
+iph in 0 dc 1e-9 ac 1 sin(1e-9 1e-9 1e3)
+vpeak peakref 0 {peak}
+
+.options method=gear reltol=1e-4 gmin=1e-15
+.control
+* Size the sine for the chosen peak at OUT from the 1 kHz gain
+op
+let target = v(peakref)
+ac lin 1 1e3 1e3
+let amplitude = op1.target / mag(v(out))
+alter @iph[dc] = amplitude
+alter @iph[sin] = [ $&amplitude $&amplitude 1e3 ]
+
+* Settle under the sine as the swing bench does, then keep five periods
+tran 10u 86m 0 10u
+wrdata swing.txt v(out)
+.endc
+.end

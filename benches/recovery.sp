@@ -1,0 +1,35 @@
+* distia recovery bench
+
+.include ../netlist/distia.spice
+.include photodiode.spice
+
+* Supply ramp from 0 V over 10 us, load and photodiode
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+xdut vdd 0 in out distia
+cload out 0 2p
+xdiode in 0 photodiode
+iph in 0 dc 0 pulse(0 0 1 2u 2u 1 2)
+
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16
+.control
+* Read the settled output in the dark and with 10 nA of light
+op
+let out_dark = v(out)
+alter @iph[dc] = 10e-9
+op
+let out_light = v(out)
+alter @iph[dc] = 0
+echo "$&op1.out_dark $&op2.out_light" > finals.txt
+
+* Power up from 0 V. The slowest pole, the pseudo-resistor with C1, is near
+* 15 ms, so a 20 us step resolves it and 200 ms holds several of it.
+tran 0.1u 200m 0 20u uic
+wrdata recovery_power.txt v(out)
+
+* Step the light from 0 to 10 nA at 1 ms, from the operating point
+alter @vdd[pwl] = [ 0 $&op1.v(vdd) 1 $&op1.v(vdd) ]
+alter @iph[pulse] = [ 0 10n 1m 2u 2u 1 2 ]
+tran 10u 200m 0 20u
+wrdata recovery_light.txt v(out)
+.endc
+.end

@@ -1,0 +1,309 @@
+# cgstage input stage layout
+import sys
+
+import pya
+
+# Plan, top to bottom: Rd (MRD) in its own NWell tied to D, the D row
+# (M1, then the MLS/MLSR pair A B B A between dummies), the substrate tie,
+# a channel of Metal3 trunks (VDD, DLR, DL), the sink row (MLK/MLRK stacks
+# and MFK), a second tie and CFK. D stays in Metal1 above the D row, and
+# VBNF stays below the channel, so the two stay 4.8 um apart.
+GAP = 1.0
+DUMMY_GAP = 0.3
+TIE_GAP = 1.0
+MRD_W = 0.36
+MRD_L = 51
+MRD_Y = 6.0
+WELL_TIE_GAP = 0.8
+WELL_TIE_LENGTH = 2.0
+TRACK_Y = -2.6
+TRACK_PITCH = 0.6
+TRACKS = ["VDD", "DLR", "DL"]
+SINK_Y = -5.4
+SINK_GAP = 2.0
+CAP_SIDE = 36.5
+CAP_GAP = 2.0
+TIE_LEFT = -1.5
+
+# Open the layout
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+cell = ly.create_cell("cgstage")
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+          "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+          "NWell": (31, 0), "Metal1.text": (8, 25), "Metal2.text": (10, 25)}
+layers = {name: ly.layer(*spec) for name, spec in LAYERS.items()}
+STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
+def fail(message):
+    """Stop with a non-zero exit; KLayout exits 0 on SystemExit with a text."""
+    print(f"cgstage.py: {message}", file=sys.stderr)
+    raise SystemExit(1)
+
+
+def pcell(name, params):
+    """Make one kit PCell variant and refuse an empty one."""
+    variant = ly.create_cell(name, "SG13_dev", params)
+    if variant is None or variant.bbox().empty():
+        fail(f"PCell {name} {params} drew nothing")
+    return variant
+
+
+def place(variant, x, y, rotation=0):
+    return cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(rotation, False, x, y)))
+
+
+def indexes(name):
+    """Return every layer index of one GDS layer; PCells may bring their own named copy."""
+    layer, datatype = LAYERS[name]
+    return [index for index in ly.layer_indexes()
+            if ly.get_info(index).layer == layer and ly.get_info(index).datatype == datatype]
+
+
+def shapes(inst, name):
+    """Return an instance's boxes on one layer, in the top cell's um."""
+    found = [shape.dbox.transformed(inst.dcplx_trans)
+             for index in indexes(name) for shape in inst.cell.shapes(index).each()]
+    return sorted(set((b.left, b.bottom, b.right, b.top) for b in found))
+
+
+def box(name, x1, y1, x2, y2):
+    cell.shapes(layers[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(name, text, x, y):
+    cell.shapes(layers[name]).insert(pya.DText(text, x, y))
+
+
+def via(bottom, top, x, y, columns=1, rows=1):
+    """Place a kit via stack; a single via is turned to run along a vertical line."""
+    variant = pcell("via_stack", {"b_layer": bottom, "t_layer": top,
+                                  "vn_columns": columns, "vn_rows": rows})
+    single = columns == 1 and rows == 1 and bottom != "GatPoly" and top != "TopMetal1"
+    place(variant, x, y, 1 if single else 0)
+
+    # Grow the stack's inner pads to the 0.144 um2 of M2.d to M4.d
+    for name in STACK[STACK.index(bottom) + 1:STACK.index(top)]:
+        if name in ("Metal2", "Metal3", "Metal4"):
+            if rows > 1:
+                box(name, x - 0.1, y - 0.4, x + 0.1, y + 0.4)
+            else:
+                box(name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+class Mos:
+    """One placed MOS PCell, with its gates and source/drain stripes."""
+
+    def __init__(self, name, kind, w, l, ng, x, y):
+        self.l = l
+        variant = pcell(kind, {"model": f"sg13_lv_{kind}", "w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+        self.inst = place(variant, x, y)
+        activ = shapes(self.inst, "Activ")
+        self.left, self.bottom = min(b[0] for b in activ), min(b[1] for b in activ)
+        self.right, self.top = max(b[2] for b in activ), max(b[3] for b in activ)
+        self.gates = [((b[0] + b[2]) / 2, b[0], b[2]) for b in shapes(self.inst, "GatPoly")]
+        self.stripes = [(b[0] + b[2]) / 2 for b in shapes(self.inst, "Metal1")]
+        if len(self.gates) != ng or len(self.stripes) != ng + 1:
+            fail(f"{name} has {len(self.gates)} gates and {len(self.stripes)} stripes")
+        print(f"cgstage.py: {name} {kind} w={w}u l={l}u ng={ng} at x {self.left:.2f} to {self.right:.2f},"
+              f" y {self.bottom:.2f} to {self.top:.2f}")
+
+
+def gate_bar(dev, indices, side, level=0):
+    """Join gates by a poly bar beyond one Activ edge and contact them; return the Metal1 bar's y."""
+    gates = [dev.gates[i] for i in indices]
+    edge = dev.top if side > 0 else dev.bottom
+    near, far = edge + side * (0.15 + 0.75 * level), edge + side * (0.6 + 0.75 * level)
+    box("GatPoly", gates[0][1], near, gates[-1][2], far)
+    for _, left, right in gates:
+        box("GatPoly", left, edge, right, far)
+
+    # Contact each gate with as many columns as its length takes
+    columns = max(1, min(4, int((dev.l - 0.3) / 0.34) + 1))
+    half = (0.16 + (columns - 1) * 0.34) / 2 + 0.05
+    y = (near + far) / 2
+    for middle, _, _ in gates:
+        via("GatPoly", "Metal1", middle, y, columns=columns)
+    box("Metal1", gates[0][0] - half, y - 0.15, gates[-1][0] + half, y + 0.15)
+    return y
+
+
+def tie_dummy(dev, rail_y):
+    """Tie a dummy's gate, source and drain to the rail beyond its lower edge."""
+    gate_bar(dev, [0], -1)
+    box("Metal1", dev.stripes[0] - 0.08, dev.bottom, dev.stripes[-1] + 0.08, rail_y)
+
+
+# Terminals to route: net, x, y, side ("down" from the D row, "up" from the sink row)
+terminals = []
+
+
+def stripes_to(dev, nets, side):
+    """Record each stripe's net; VSS stripes run straight to the tie below in Metal1."""
+    for x, net in zip(dev.stripes, nets):
+        if net is None:
+            continue
+        if net == "VSS":
+            box("Metal1", x - 0.08, dev.bottom, x + 0.08, sink_rail)
+            continue
+        y = dev.bottom + 0.5 if side == "down" else dev.top - 0.5
+        via("Metal1", "Metal2", x, y, rows=2)
+        terminals.append((net, x, y, side))
+
+
+# Place the D row: M1, then the follower pair A B B A between dummies
+print("cgstage.py: placing the D row")
+m1 = Mos("M1", "nmos", 4, 2, 1, 0.0, 0.0)
+x = m1.right + GAP
+dummy_left = Mos("DL1", "nmos", 4, 2, 1, x, 0.0)
+pair = Mos("MLS/MLSR", "nmos", 16, 2, 4, dummy_left.right + DUMMY_GAP, 0.0)
+dummy_right = Mos("DL2", "nmos", 4, 2, 1, pair.right + DUMMY_GAP, 0.0)
+
+# Place Rd so that its drain stripe sits over M1's drain stripe
+print("cgstage.py: placing Rd and its well")
+mrd_x = m1.stripes[1] - 0.15
+mrd = Mos("MRD", "pmos", MRD_W, MRD_L, 1, mrd_x, MRD_Y)
+if abs(mrd.stripes[0] - m1.stripes[1]) > 1e-6:
+    fail("the drain stripes of MRD and M1 are not aligned")
+
+# Tie Rd's well to D with three short ties, 1 um wide for NBL.a. The well
+# joins them, so only the west one meets D's metal, which keeps D short.
+well_tie_bottom = mrd.top + WELL_TIE_GAP
+ntap = pcell("ntap1", {"w": f"{WELL_TIE_LENGTH}u", "l": "1u"})
+span = mrd.right - mrd.left - WELL_TIE_LENGTH
+for k in range(3):
+    tie_left = mrd.left + k * span / 2
+    place(ntap, tie_left, well_tie_bottom)
+    box("NWell", tie_left - 0.24, mrd.top, tie_left + WELL_TIE_LENGTH + 0.24, well_tie_bottom)
+
+# Join D: Rd's drain, the well tie, M1's drain and the followers' gates
+print("cgstage.py: wiring D")
+d_x = m1.stripes[1]
+box("Metal1", d_x - 0.08, m1.top, d_x + 0.08, well_tie_bottom + 0.5)
+box("Metal1", d_x - 0.08, well_tie_bottom + 0.03, d_x + 0.6, well_tie_bottom + 0.97)
+d_y = gate_bar(pair, [0, 1, 2, 3], 1)
+box("Metal1", d_x - 0.08, d_y - 0.15, pair.gates[0][0], d_y + 0.15)
+label("Metal1.text", "D", (d_x + pair.left) / 2, d_y)
+
+# Contact Rd's gate near its source end
+vrd_x = mrd.right - 4.0
+vrd_y = mrd.bottom - 0.6
+box("GatPoly", vrd_x - 0.32, vrd_y, vrd_x + 0.32, mrd.bottom)
+via("GatPoly", "Metal1", vrd_x, vrd_y, columns=2, rows=2)
+label("Metal1.text", "VRD", vrd_x, vrd_y)
+
+# Bring Rd's source (VDD) down beside the well
+vdd_x = mrd.stripes[1]
+box("Metal1", vdd_x - 0.08, mrd.top, vdd_x + 0.08, mrd.bottom - 1.2)
+terminals.append(("VDD", vdd_x, mrd.bottom - 1.2, "down"))
+via("Metal1", "Metal2", vdd_x, mrd.bottom - 1.2, rows=2)
+label("Metal2.text", "VDD", vdd_x, mrd.bottom - 1.6)
+
+# Tie the substrate under the D row
+print("cgstage.py: placing the ties")
+d_row_tie_top = -TIE_GAP
+d_row_tie = pcell("ptap1", {"w": f"{dummy_right.right - TIE_LEFT:.2f}u", "l": "0.78u"})
+place(d_row_tie, TIE_LEFT, d_row_tie_top - 0.78)
+d_row_rail = d_row_tie_top - 0.39
+label("Metal1.text", "VSS", (m1.right + dummy_left.left) / 2, d_row_rail)
+
+# Wire M1: source IN on the west, gate VCG below
+m1_gate_y = gate_bar(m1, [0], -1)
+label("Metal1.text", "VCG", m1.gates[0][0], m1_gate_y)
+label("Metal1.text", "IN", m1.stripes[0], (m1.bottom + m1.top) / 2)
+
+# Tie the dummies to VSS
+for dummy in (dummy_left, dummy_right):
+    tie_dummy(dummy, d_row_rail)
+
+# Wire the pair A B B A: MLS (DL) outside, MLSR (DLR) inside, drains on VDD
+track = {net: TRACK_Y - i * TRACK_PITCH for i, net in enumerate(TRACKS)}
+
+# Place the sink row: MLK2 MLK1 | MLRK1 MLRK2 as one four-finger device, then MFK
+print("cgstage.py: placing the sink row")
+sink = Mos("MLK/MLRK", "nmos", 4, 4, 4, 0.0, SINK_Y - 1.0)
+mfk = Mos("MFK", "nmos", 0.15, 20, 1, sink.right + SINK_GAP, SINK_Y - 0.3)
+
+# Tie the substrate under the sink row
+sink_tie_top = sink.bottom - 0.8
+sink_tie = pcell("ptap1", {"w": f"{mfk.right - TIE_LEFT:.2f}u", "l": "0.78u"})
+place(sink_tie, TIE_LEFT, sink_tie_top - 0.78)
+sink_rail = sink_tie_top - 0.39
+
+# Join the two ties on the west side
+box("Metal1", TIE_LEFT + 0.16, d_row_rail, TIE_LEFT + 0.66, sink_rail)
+
+# Record the terminals of both rows
+stripes_to(pair, ["DL", "VDD", "DLR", "VDD", "DL"], "down")
+stripes_to(sink, ["DL", None, "VSS", None, "DLR"], "up")
+
+# Wire the sink gates (VBNF) above the sink row
+print("cgstage.py: wiring VBNF and VBN")
+vbnf_y = gate_bar(sink, [0, 1, 2, 3], 1)
+if vbnf_y + 0.7 > track["DL"] - 0.36:
+    fail("the VBNF bar runs into the DL trunk")
+
+# Join MFK's source (VBNF, west stripe) to the sink gate bar
+west, east = mfk.stripes
+box("Metal1", west - 0.08, mfk.bottom, west + 0.08, vbnf_y + 0.15)
+box("Metal1", sink.gates[-1][0], vbnf_y - 0.15, west + 0.08, vbnf_y + 0.15)
+
+# Contact MFK's gate near its drain and join it to the drain (VBN)
+vbn_x = mfk.gates[0][2] - 0.32 - 0.05
+box("GatPoly", vbn_x - 0.32, mfk.top, vbn_x + 0.32, vbnf_y)
+via("GatPoly", "Metal1", vbn_x, vbnf_y, columns=2, rows=2)
+box("Metal1", east - 0.08, mfk.bottom, east + 0.08, vbnf_y + 0.15)
+box("Metal1", vbn_x, vbnf_y - 0.15, east + 0.08, vbnf_y + 0.15)
+label("Metal1.text", "VBN", east, vbnf_y)
+
+# Place CFK under the sink row, top plate VSS and bottom plate VBNF
+print("cgstage.py: placing CFK")
+cap = pcell("cmim", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"})
+cap_top = sink_tie_top - 0.78 - CAP_GAP - 0.6
+place(cap, 0.6, cap_top - CAP_SIDE)
+
+# Reach the bottom plate (VBNF) with a Metal5 tongue from the gap east of the sinks
+vbnf_x = sink.right + SINK_GAP / 2
+via("Metal1", "Metal5", vbnf_x, vbnf_y, columns=2, rows=2)
+box("Metal5", vbnf_x - 0.5, vbnf_y + 0.3, vbnf_x + 0.5, cap_top)
+
+# Reach the top plate (VSS) with a TopMetal1 tongue from the sink tie
+vss_x = sink.stripes[2]
+via("Metal1", "TopMetal1", vss_x, sink_rail, columns=2, rows=2)
+box("TopMetal1", vss_x - 0.82, sink_rail + 0.82, vss_x + 0.82, cap_top - 0.6)
+if abs(vss_x - vbnf_x) < 3.0:
+    fail("the VSS and VBNF tongues are too close")
+
+# Run each terminal to its trunk
+print("cgstage.py: routing the channel")
+for net in TRACKS:
+    y = track[net]
+    xs = []
+    for name, x, ty, side in terminals:
+        if name != net:
+            continue
+        xs.append(x)
+        box("Metal2", x - 0.1, ty, x + 0.1, y)
+        via("Metal2", "Metal3", x, y)
+    box("Metal3", min(xs) - 0.25, y - 0.15, max(xs) + 0.25, y + 0.15)
+
+# Check that no two Metal2 runs of different nets come close
+runs = [(name, x, min(ty, track[name]), max(ty, track[name])) for name, x, ty, side in terminals]
+for i, (a, xa, la, ha) in enumerate(runs):
+    for b, xb, lb, hb in runs[i + 1:]:
+        if a != b and abs(xa - xb) < 0.8 and la < hb + 0.5 and lb < ha + 0.5:
+            fail(f"Metal2 runs of {a} and {b} meet near x {xa:.2f}")
+
+# Label the follower outputs on their rises from the sinks
+for name, x, ty, side in terminals:
+    if side == "up":
+        label("Metal2.text", name, x, ty + 0.6)
+
+# Write the layout
+output = globals().get("output", "cgstage.gds")
+bbox = cell.dbbox()
+print(f"cgstage.py: cell {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
+ly.write(output)
+print(f"cgstage.py: wrote {output}")
