@@ -1,7 +1,7 @@
 # distia build
 
 CELLS := bias_gm inbias cgstage ota capfb pseudores buffer
-BENCHES := ac noise swing idle pulse loop startup rd
+BENCHES := ac noise swing idle pulse loop startup rd recovery
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/cells/%.spice)
@@ -39,11 +39,15 @@ xschem/capfb.sch: xschem/capfb.py
 xschem/pseudores.sch: xschem/pseudores.py
 	python3 xschem/pseudores.py $@
 
-# Draw each block that has a layout script
-LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+# Draw each block that has a layout script. layout/draw.py holds the helpers
+# that the input stage and the OTA share.
+DRAWN := cgstage ota capfb
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: $(LAYOUTS)
+
+build/gds/cgstage.gds build/gds/ota.gds: layout/draw.py
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
@@ -67,7 +71,7 @@ rules: layout
 	done; exit $$status
 
 # Run every bench at tt and print the results table
-sim: netlist
+sim: netlist layout
 	@missed=""; for bench in $(BENCHES); do \
 	  echo "== bench $$bench at tt"; \
 	  signoff sim signoff/distia.toml $$bench --corner tt || missed="$$missed $$bench"; \

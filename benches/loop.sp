@@ -45,7 +45,10 @@ cw_out out 0 10f
 
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
-.options method=gear reltol=1e-4 gmin=1e-15
+* Allow 500 iterations a step in gmin and source stepping. With the default 50,
+* the operating point failed at ss_cold in most mismatch samples and fell back
+* to a short transient that leaves the OTA railed.
+.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
 .control
 * Read the DC current into the OTA's FB input
 op

@@ -10,7 +10,10 @@ cload out 0 2p
 xdiode in 0 photodiode
 iph in 0 dc 0 pulse(0 0 1 2u 2u 1 2)
 
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16
+* Allow 500 iterations a step in gmin and source stepping. With the default 50,
+* the operating point failed at ss_cold in most mismatch samples and fell back
+* to a short transient that leaves the OTA railed.
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 itl2=500
 .control
 * Read the settled output in the dark and with 10 nA of light
 op

@@ -12,7 +12,10 @@ xdiode in 0 photodiode
 
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
-.options method=gear reltol=1e-4 gmin=1e-15
+* Allow 500 iterations a step in gmin and source stepping. With the default 50,
+* the operating point failed at ss_cold in most mismatch samples and fell back
+* to a short transient that leaves the OTA railed.
+.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
 .control
 * Take the running core's level from the operating point
 op
@@ -30,9 +33,10 @@ if step > 1e-6
 end
 set tramp = $&tramp
 set run_end = $&run_end
-* Let the step grow to 1 us once the ramp is over, because a 5 ns limit over
-* the whole millisecond made the 1 us ramp's run take minutes.
-tran $&step $&run_end 0 1u uic
+* Hold the step under 100 ns. A 5 ns limit over the whole millisecond made the
+* 1 us ramp's run take 15 minutes, and a 1 us limit stopped the run at ss_cold
+* with a time step too small near 3 us, where the core starts.
+tran $&step $&run_end 0 100n uic
 
 * Find the last time the core current leaves the 10 % band after 90 % of the supply
 let t90 = 0.9 * $tramp

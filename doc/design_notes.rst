@@ -114,7 +114,8 @@ OTA loop lost its margin when C1 doubled
 
 With C1 at two units the OTA drives twice the load, and the loop bench gave
 60.8°, 59.2° and 60.8° (tt, ss_cold, ff_hot). The Miller capacitor grew from
-11 to 14 µm a side, which gives 71.4°, 70.7° and 70.4° in the signoff run.
+11 to 14 µm a side, which gives 71.7°, 70.8° and 70.7° in the signoff run
+with cgstage, ota and capfb extracted.
 
 Two-stage servo failed in the whole circuit
 -------------------------------------------
@@ -144,6 +145,30 @@ power-up leaves the OTA railed for the whole 200 ms run. Eight pairs and a
 reset of C1 released 0.7 ms after the core starts were tried, and the power-up
 stayed railed because DL keeps moving for tens of milliseconds behind the bias
 filters. The three attempts are in ``doc/attempts/recovery-1.txt`` to ``-3.txt``.
+
+Operating point failed at ss_cold with the extracted OTA
+--------------------------------------------------------
+
+With cgstage, ota and capfb taken from their extracted layouts, the first
+signoff run lost the operating point at ss_cold. ngspice fell back to a short
+transient, which left AO at 3 mV and DL at 0.25 V, and every row at ss_cold
+read nonsense (Zt of 5e-5 MΩ). The schematic had converged there only by
+source stepping. A copy of the top level with a linear 40 GΩ resistor in place
+of the pseudo-resistor converged, and a DC sweep of VDD from 0 V reached the
+right point in every case, so the circuit has one operating point and the
+failure was Newton's. Nodesets from the schematic's solution helped in some
+runs and not in others. Raising the iterations a step in gmin and source
+stepping from 50 to 500 (``itl2=500``) made the ac bench converge at all three
+corners and in all eight mismatch samples a corner, and every whole-circuit
+bench now sets it.
+
+Start-up run stopped at ss_cold
+-------------------------------
+
+The start-up bench's 1 µs ramp run had its step held under 5 ns and took 15
+minutes. With the limit at 1 µs the run stopped at ss_cold with a time step
+too small near 3 µs, where the core starts. A 100 ns limit gives 7.06 µs at
+ss_cold in 22 s, against 7.07 µs with 5 ns.
 
 Layout traps met
 ----------------

@@ -43,11 +43,10 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - Steps of 0.5 nA and 1 nA over 10 nA of DC light, Zt from their
        difference.
      - ``pulse`` bench, rows ``function_tt`` and ``function``. Against the
-       ``ac`` bench's Zt with 10 nA of light, the pulse figure is 3 % low at
-       tt and 0.6 % high at ss_cold, but 70 % low at ff_hot, where the
-       pseudo-resistor's high-pass pole decays the steps. No row compares the
-       two yet.
-     - built, ff_hot pending
+       ``ac`` bench's Zt with 10 nA of light, the pulse figure is 1.5 % low
+       at tt, 1.1 % low at ss_cold and 3.6 % low at ff_hot in the signoff
+       run with the drawn blocks extracted. No row compares the two.
+     - built
    * - 4
      - The front end inverts, so a signed Zt is negative and the raw phase
        wraps near 180°.
@@ -55,8 +54,8 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - Zt is −ΔV(OUT)/ΔI_ph and the phase comes from −V(OUT)/I_ph, unwrapped,
        relative to 1 kHz.
      - ``tests/test_measure.py`` (a synthetic inverting response across
-       ±180°), ``ac`` bench at ff_hot. The ff_hot phase reads 44°, which
-       comes from the high-pass pole and not from a wrap.
+       ±180°), ``ac`` bench at ff_hot, where the phase departure reads 7.1°
+       in the signoff run.
      - built
    * - 5
      - A start-up figure taken against the last sample reads a dead core as
@@ -71,9 +70,12 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        bandwidth at ss_cold.
      - serious
      - The LS follower between D and the OTA, and at most 0.1 pF on D.
-     - row ``bandwidth`` at ss_cold. Printing D's capacitance from .op needs
-       device probes and is not built yet.
-     - partly built
+     - row ``bandwidth`` at ss_cold (199 kHz in the signoff run). The ``rd``
+       bench prints D's capacitance from a small-signal probe. It is 138,
+       134 and 143 fF at tt, ss_cold and ff_hot with cgstage extracted, above
+       the 0.1 pF of the plan, and the bandwidth row still holds with four
+       times margin.
+     - built
    * - 7
      - AO's DC level follows D and would rail.
      - serious
@@ -87,17 +89,19 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - serious
      - Pseudo-resistor with steep large-signal conduction, FB leakage
        budgeted at 0.1 pA.
-     - row ``fb_leakage`` (loop bench at ff_hot), missed at 1.13 pA, and
-       ``benches/blocks/capfb_stage.sp`` for the pseudo-resistor's value at
-       the operating point. The recovery make target is not built yet.
-     - partly built
+     - row ``fb_leakage`` (loop bench at ff_hot), missed at 1.29 pA,
+       ``benches/blocks/pseudores_iv.sp`` for the pseudo-resistor's value at
+       the operating point, rows ``recovery_power`` and ``recovery_light``,
+       and ``make recovery_crossings`` (``doc/long_runs.rst``). Recovery
+       takes over 100 ms at most corners.
+     - built, fb_leakage and recovery pending
    * - 9
      - At ff, 70 °C and 1.08 V the input stack is tightest.
      - minor
      - An operating-point check at that crossing.
      - rows ``m1_headroom`` and ``vrd_headroom`` at 1.08 V, and the
-       crossings run
-     - built, crossings pending
+       crossings run (``doc/crossings.rst``)
+     - built
    * - 10
      - With Rd's servo referred to VSS, VDD ripple reaches AO amplified 50 to
        130 times.
@@ -116,8 +120,9 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - The crossings of the ranges had no step in the plan.
      - minor
      - Each block's shortest bench at the listed crossings, outside CI.
-     - ``doc/crossings.rst``
-     - pending
+     - ``doc/crossings.rst``, rows ``ao_fb_ff_cold`` and
+       ``vrd_headroom_ss_hot``
+     - built, ao_fb_ff_cold pending
    * - R2.1
      - An asymmetric pseudo-resistor moves AO's mean under a sustained
        0.2 V sine, which a 5 ms run from .op cannot show.
@@ -204,14 +209,16 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        is unknown.
      - minor
      - A make target that raises the amplitude until THD reaches 1 %.
-     - not built yet
-     - pending
+     - ``make swing_max`` (``doc/long_runs.rst``)
+     - built
    * - 22
      - VRD runs out of range at ss, 70 °C and 1.08 V.
      - minor
-     - Rd at 0.36u/51u. VRD at 127 mV at ff_hot with 1.08 V.
-     - row ``vrd_headroom``, ``doc/crossings.rst`` (not written yet)
-     - partly built
+     - Rd at 0.36u/51u. VRD sits at 127 mV at ff_hot and 130 mV at ss,
+       70 °C, both at 1.08 V.
+     - rows ``vrd_headroom`` and ``vrd_headroom_ss_hot``,
+       ``doc/crossings.rst``
+     - built
    * - 23
      - The loop bench rewires the top level by hand.
      - minor

@@ -18,7 +18,10 @@ cload out 0 2p
 xdiode in 0 photodiode
 iph in 0 dc {iph}
 
-.options method=gear reltol=1e-4 gmin=1e-15
+* Allow 500 iterations a step in gmin and source stepping. With the default 50,
+* the operating point failed at ss_cold in most mismatch samples and fell back
+* to a short transient that leaves the OTA railed.
+.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
 .control
 * Print the operating point
 op

@@ -18,7 +18,10 @@ xdiode in 0 photodiode
 iph in 0 dc 1e-9 ac 1 sin(1e-9 1e-9 1e3)
 vpeak peakref 0 {peak}
 
-.options method=gear reltol=1e-4 gmin=1e-15
+* Allow 500 iterations a step in gmin and source stepping. With the default 50,
+* the operating point failed at ss_cold in most mismatch samples and fell back
+* to a short transient that leaves the OTA railed.
+.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
 .control
 * Size the sine for the chosen peak at OUT from the 1 kHz gain
 op

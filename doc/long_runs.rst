@@ -1,0 +1,107 @@
+Long runs
+=========
+
+Two sets of runs take too long for CI and stay in make targets. Both use the
+block decks on the schematic netlists in ``build/cells``, through
+``scripts/block_sim``. None of them runs on an extracted layout.
+
+Largest swing at 1 % THD
+------------------------
+
+You run::
+
+    make swing_max
+
+which calls ``scripts/swing_max``. At each corner, with the supply at
+1.08 V, it raises the output's peak in steps of 40 mV and runs
+``benches/blocks/swing_sweep.sp``. The deck sizes the 1 kHz photocurrent sine
+for that peak, lets the output settle under it for 81 ms as the ``swing``
+bench does, and keeps the last five periods. The script stops a corner at the
+first peak whose THD passes 1 %. The run took 2 min 55 s on 3 workers.
+
+.. list-table:: Output swing against THD at 1.08 V
+   :header-rows: 1
+
+   * - Corner
+     - Largest swing held (mVpp)
+     - THD there (%)
+     - First swing over 1 % (mVpp)
+     - THD there (%)
+   * - tt (1.08 V, 27 °C)
+     - 480
+     - 0.44
+     - 550
+     - 1.45
+   * - ss_cold
+     - 556
+     - 0.74
+     - 619
+     - 1.78
+   * - ff_hot (1.08 V, 70 °C)
+     - 398
+     - 0.48
+     - 469
+     - 1.64
+
+The specification's swing row needs 300 mVpp at 1 % THD, so every corner
+holds it with at least 98 mV to spare. The sweep is coarse, and the largest
+swing at exactly 1 % lies between the two columns. At the rows' own 320 mVpp
+the THD is 0.15, 0.13 and 0.19 % (tt, ss_cold, ff_hot).
+
+Recovery at the crossings
+-------------------------
+
+You run::
+
+    make recovery_crossings
+
+which calls ``scripts/recovery_crossings``. It runs
+``benches/blocks/recovery_cells.sp``, the ``recovery`` bench on the schematic
+cells, at the three corners and at the six crossings of
+``doc/crossings.rst``. Each run powers the circuit up with a 10 µs ramp from
+0 V and then, from the operating point, steps the light from 0 to 10 nA. It
+prints the time until OUT stays within 5 mV of its final level, and a run
+ends at 200 ms, so 200 ms (power-up) and 199 ms (light step, which starts at
+1 ms) mean that OUT had not settled. The run took 1 min 35 s on 4 workers.
+
+.. list-table:: Recovery time (ms)
+   :header-rows: 1
+
+   * - Corner
+     - After power-up
+     - After a 10 nA light step
+   * - tt
+     - 200, not settled
+     - 199, not settled
+   * - ss_cold
+     - 200, not settled
+     - 199, not settled
+   * - ff_hot
+     - 160
+     - 85
+   * - ss_hot
+     - 200, not settled
+     - 199, not settled
+   * - ff_cold
+     - 200, not settled
+     - 173
+   * - tt_cold
+     - 200, not settled
+     - 199, not settled
+   * - tt_hot
+     - 75
+     - 174
+   * - ss_bcs
+     - 200, not settled
+     - 154
+   * - ff_wcs
+     - 200, not settled
+     - 135
+
+The project's rows hold both times to 100 ms, and they are missed at almost
+every corner and crossing. After power-up the OTA rails and the
+pseudo-resistor stack carries only about 15 pA to bring FB back, and after a
+light step the same current limits FB's slew. The rows are pending with three
+recorded attempts in ``doc/attempts``. The signoff run gives the same picture
+with the drawn blocks extracted (200, 200 and 141 ms after power-up, 178, 199
+and 77 ms after the light step, at tt, ss_cold and ff_hot).
