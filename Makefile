@@ -8,7 +8,7 @@ SUBCIRCUITS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout pictures rules sim test unit signoff crossings swing_max recovery_crossings clean
+.PHONY: all netlist layout pictures plots rules sim test unit signoff crossings swing_max recovery_crossings clean
 
 all: netlist
 
@@ -63,6 +63,11 @@ pictures: layout
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r scripts/layout_png.py -rd gds=$$gds \
 	    -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp -rd png=doc/layout_$$cell.png -rd width=700 || exit 1; \
 	done
+
+# Draw the datasheet's plots into doc/ from the records of the last signoff run and of make swing_max
+plots: pictures
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 scripts/plots.py
 
 # Measure the latch-up tie distance and the wide-line spacing on each drawn block
 rules: layout

@@ -170,6 +170,23 @@ minutes. With the limit at 1 µs the run stopped at ss_cold with a time step
 too small near 3 µs, where the core starts. A 100 ns limit gives 7.06 µs at
 ss_cold in 22 s, against 7.07 µs with 5 ns.
 
+Model read the bandwidth at less than half
+------------------------------------------
+
+The model's first OTA parameters came from the OTA alone with 0.5 pF, which
+gives a DC gain of 7,200 and a unity-gain frequency of 5.2 MHz at tt. Fed
+with those, the model put the OTA loop's pole near 100 kHz and the bandwidth
+near 90 kHz, against 228 kHz on the transistors. In the circuit the
+pseudo-resistor's 2 MΩ tap divider from AO to DLR loads the OTA, so its DC
+gain there is about 900, and the product of gain and frequency on its
+−20 dB/decade slope is 16 MHz, three times the unity-gain frequency, because
+a second pole near 1.3 MHz pulls the unity crossing in. The OTA's model deck
+now carries C1, the divider and the buffer, takes GBW as the largest
+|A(f)|·f and the second pole from the phase at the loop's crossover, and the
+model reads 201 kHz at tt. The same divider costs loop gain: the stage from
+DL to AO gives 47.0 against the ratio's 50 at tt (a copy of the model's
+whole-circuit deck that printed V(AO)/V(DL)).
+
 Layout traps met
 ----------------
 
@@ -195,6 +212,10 @@ Build and simulator traps met
   both.
 * Vectors made with ``let`` do not survive a new plot, so the start-up bench
   keeps its figures in ``set`` variables.
+* Each ngspice ``noise`` analysis makes two plots, the spectrum and its
+  integral, so a deck's second and third spectra are ``noise3`` and
+  ``noise5``. The model's bias deck first wrote the VRD spectrum under the
+  VCG name.
 * ngspice 45 has no ``meas`` on a noise plot. The noise bench writes its
   spectrum with ``wrdata``, and ``benches/post.py`` reads it.
 * The capacitor array's script first wrote its schematic while its standard

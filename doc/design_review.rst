@@ -166,7 +166,9 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - Bias core and reference 16 times larger, Rd twice, sink filter sized
        from its gate current. The 1 kHz row is still missed, mostly by the
        OTA's input pair.
-     - row ``noise_1k``, noise bench's ``in_100_fa`` and ``share_1k_*``
+     - row ``noise_1k``, noise bench's ``in_100_fa`` and ``share_1k_*``,
+       the model bench's ``in_int_pa`` (stretch row ``noise_integrated``,
+       32.7 pA at tt against 15)
      - built, noise_1k pending
    * - 16
      - Noise at 5 kHz holds by 0.5 dB on the schematic.
@@ -209,7 +211,8 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        is unknown.
      - minor
      - A make target that raises the amplitude until THD reaches 1 %.
-     - ``make swing_max`` (``doc/long_runs.rst``)
+     - ``make swing_max`` (``doc/long_runs.rst`` and the datasheet's THD
+       plot)
      - built
    * - 22
      - VRD runs out of range at ss, 70 °C and 1.08 V.

@@ -1,0 +1,27 @@
+* model deck: the whole circuit on transistors
+
+* The top level as the ac and noise benches drive it
+vdd vdd 0 {vdd}
+xdut vdd 0 in out distia
+cload out 0 2p
+cpd in 0 1p
+idark in 0 100p
+iph in 0 dc 0 ac 1
+
+.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
+.control
+* Print the levels the block decks start from
+op
+let ao_v = v(xdut.ao)
+print ao_v
+
+* Write Zt against frequency
+ac dec 40 1 10meg
+wrdata circuit_ac.txt v(out)
+
+* Read the input noise at 5 kHz and write its spectrum
+noise v(out) iph dec 10 5 200k
+setplot noise1
+wrdata circuit_noise.txt inoise_spectrum
+.endc
+.end

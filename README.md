@@ -65,31 +65,34 @@ The figures come from two runs at the three sign-off corners, with the kit's
 models. The "sch" columns are `signoff sim signoff/distia.toml BENCH
 --schematic`, with every cell from its schematic. The "ext" columns are
 `signoff run signoff/distia.toml`, with cgstage, ota and capfb from their
-extracted layouts and the other cells from their schematics. No figure here
-comes from the model, which is not built yet. Missed rows are marked.
+extracted layouts and the other cells from their schematics. The "model"
+columns are the equation model of `model/distia_model.py`, filled by the
+`model` bench of the same signoff run from block decks at each corner. Missed
+rows are marked. `doc/datasheet.rst` gives every figure with its minimum,
+typical and maximum, and the plots.
 
-| Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
-|---|---|---|---|---|---|---|---|
-| Zt at 5 kHz (MΩ) | ≥ 50 | 108.7 | 110.8 | 126.6 | 128.5 | 91.7 | 93.8 |
-| bandwidth (kHz) | ≥ 50 | 236 | 228 | 207 | 199 | 278 | 269 |
-| phase departure, 100 Hz to 5 kHz (°) | ≤ 10 | 3.6 | 3.8 | 3.4 | 3.6 | 6.7 | 7.1 |
-| input noise at 5 kHz (fA/√Hz) | ≤ 250 | 179 | 178 | 157 | 156 | 213 | 212 |
-| swing at 1.08 V (mVpp) | ≥ 300 | 320 | 320 | 320 | 321 | 320 | 319 |
-| THD at 1.08 V (%) | ≤ 1 | 0.15 | 0.08 | 0.13 | 0.07 | 0.19 | 0.22 |
-| pulse Zt (MΩ) | ≥ 50 | 113.5 | 115.2 | 138.1 | 139.7 | 91.3 | 92.9 |
-| OTA loop phase margin (°) | ≥ 60 | 71.2 | 71.7 | 70.0 | 70.8 | 70.4 | 70.7 |
-| start-up after a 1 µs ramp (µs) | ≤ 100 | 6.72 | 6.59 | 7.23 | 7.06 | 6.69 | 6.58 |
-| Zt with 10 nA of light (MΩ) | 50 to 150 | 114.9 | 117.0 | 139.2 | 141.3 | 94.3 | 96.3 |
-| bandwidth with 10 nA of light (kHz) | ≥ 50 | 241 | 232 | 210 | 201 | 284 | 274 |
-| gain from VDD to OUT at 1 kHz | ≤ 2 | 0.92 | 1.06 | 0.93 | 1.02 | 1.04 | 1.22 |
-| Rd's r/R_DC | ≤ 1.4 | 1.16 | 1.16 | 1.21 | 1.21 | 1.10 | 1.08 |
-| M1 V_DS at 1.08 V (mV) | ≥ 150 | 362 | 362 | 334 | 334 | 335 | 335 |
-| VRD at 1.08 V (mV) | ≥ 100 | 196 | 196 | 220 | 220 | 127 | 127 |
-| AO − FB (mV) | ±50 | 29.9 | 30.3 | 10.3 | 10.5 | 41.5 | 42.4 |
-| servo phase margin (°) | ≥ 60 | 95.4 | 95.4 | 93.1 | 93.1 | 106.5 | 106.2 |
-| input noise at 1 kHz (fA/√Hz) | ≤ 250 | 330, missed | 327, missed | 276, missed | 273, missed | 425, missed | 422, missed |
-| recovery after power-up (ms) | ≤ 100 | 200, missed | 200, missed | 200, missed | 200, missed | 160, missed | 141, missed |
-| recovery after a light step (ms) | ≤ 100 | 199, missed | 178, missed | 199, missed | 199, missed | 85 | 77 |
+| Row | Limit | tt sch | tt ext | tt model | ss_cold sch | ss_cold ext | ss_cold model | ff_hot sch | ff_hot ext | ff_hot model |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Zt at 5 kHz (MΩ) | ≥ 50 | 108.7 | 110.8 | 110.4 | 126.6 | 128.5 | 127.9 | 91.7 | 93.8 | 93.4 |
+| bandwidth (kHz) | ≥ 50 | 236 | 228 | 201 | 207 | 199 | 172 | 278 | 269 | 233 |
+| phase departure, 100 Hz to 5 kHz (°) | ≤ 10 | 3.6 | 3.8 | 4.2 | 3.4 | 3.6 | 3.9 | 6.7 | 7.1 | 7.8 |
+| input noise at 5 kHz (fA/√Hz) | ≤ 250 | 179 | 178 | 173 | 157 | 156 | 152 | 213 | 212 | 206 |
+| swing at 1.08 V (mVpp) | ≥ 300 | 320 | 320 |  | 320 | 321 |  | 320 | 319 |  |
+| THD at 1.08 V (%) | ≤ 1 | 0.15 | 0.08 |  | 0.13 | 0.07 |  | 0.19 | 0.22 |  |
+| pulse Zt (MΩ) | ≥ 50 | 113.5 | 115.2 |  | 138.1 | 139.7 |  | 91.3 | 92.9 |  |
+| OTA loop phase margin (°) | ≥ 60 | 71.2 | 71.7 |  | 70.0 | 70.8 |  | 70.4 | 70.7 |  |
+| start-up after a 1 µs ramp (µs) | ≤ 100 | 6.72 | 6.59 |  | 7.23 | 7.06 |  | 6.69 | 6.58 |  |
+| Zt with 10 nA of light (MΩ) | 50 to 150 | 114.9 | 117.0 |  | 139.2 | 141.3 |  | 94.3 | 96.3 |  |
+| bandwidth with 10 nA of light (kHz) | ≥ 50 | 241 | 232 |  | 210 | 201 |  | 284 | 274 |  |
+| gain from VDD to OUT at 1 kHz | ≤ 2 | 0.92 | 1.06 |  | 0.93 | 1.02 |  | 1.04 | 1.22 |  |
+| Rd's r/R_DC | ≤ 1.4 | 1.16 | 1.16 |  | 1.21 | 1.21 |  | 1.10 | 1.08 |  |
+| M1 V_DS at 1.08 V (mV) | ≥ 150 | 362 | 362 |  | 334 | 334 |  | 335 | 335 |  |
+| VRD at 1.08 V (mV) | ≥ 100 | 196 | 196 |  | 220 | 220 |  | 127 | 127 |  |
+| AO − FB (mV) | ±50 | 29.9 | 30.3 |  | 10.3 | 10.5 |  | 41.5 | 42.4 |  |
+| servo phase margin (°) | ≥ 60 | 95.4 | 95.4 |  | 93.1 | 93.1 |  | 106.5 | 106.2 |  |
+| input noise at 1 kHz (fA/√Hz) | ≤ 250 | 330, missed | 327, missed | 297, missed | 276, missed | 273, missed | 250.1, missed | 425, missed | 422, missed | 370, missed |
+| recovery after power-up (ms) | ≤ 100 | 200, missed | 200, missed |  | 200, missed | 200, missed |  | 160, missed | 141, missed |  |
+| recovery after a light step (ms) | ≤ 100 | 199, missed | 178, missed |  | 199, missed | 199, missed |  | 85 | 77 |  |
 
 After a 1 ms ramp the core has settled before the supply reaches 90 %, so
 the start-up row reads 0 there at every corner. A recovery figure of 200 ms
@@ -109,9 +112,10 @@ run. Some rows hold at one corner or in mismatch samples only.
 | quiescent OUT, sigma of 16 samples (mV), stretch | ≤ 10 | tt | 7.24 | 5.68 |
 | input noise at 5 kHz (fA/√Hz), stretch | ≤ 150 | tt | 179, missed | 178, missed |
 
-The input noise integrated from 10 Hz to 10 kHz is 32.1 pA at tt in the
-noise bench of the extracted run. The stretch row on it (at most 15 pA) is
-judged on the model, which is not built yet.
+The input noise integrated from 10 Hz to 10 kHz is 32.7 pA at tt in the
+model (32.1 pA in the noise bench of the extracted run), against the stretch
+row's 15 pA. The model's input noise at 5 kHz is within 0.25 dB of the
+transistors' at every corner (row model_noise, at most 2 dB).
 
 Each drawn block also has its own configuration, which checks DRC and LVS
 and one row on the block alone, from its extracted layout. All three end in
@@ -128,14 +132,22 @@ in a copy of `layout/capfb.py`, and LVS catches it. `make rules` measures
 the latch-up tie distance and the wide-line spacing on each drawn block with
 the project's own script, and both rules are met.
 
+The model in `model/distia_model.py` writes Zt(f), the bandwidth, the phase
+departure and the input noise spectrum as functions of the blocks'
+parameters, one function a quantity with its formula. You can use it in
+system simulation with parameters from the `model` bench's log at your
+corner (`build/signoff/distia/spec/model/CORNER/command.log`). The planted
+fault `tests/faults/rd_short.patch` types Rd's length a decade short, and
+both the zt_5k row and the model's Zt fall (to 8.3 MΩ at tt).
+
 Every row that is not met, and every part not built yet, is listed in
 `signoff/pending` with its reason. Rows that three recorded attempts did not
 meet carry the records in `doc/attempts`. `doc/budget.rst` splits the noise
 and gain, `doc/crossings.rst` gives the blocks at the crossings of the
 ranges, `doc/long_runs.rst` gives the largest swing at 1 % THD and the
 recovery at every crossing, `doc/design_review.rst` lists the review's
-findings and what covers them, and `doc/design_notes.rst` records the
-failures met on the way.
+findings and what covers them, `doc/design_notes.rst` records the
+failures met on the way, and `doc/datasheet.rst` is the user's datasheet.
 
 ## Running it
 
@@ -153,6 +165,9 @@ The project needs ngspice, xschem, KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT`, and the `signoff` command, which judges every row against the
 specification's limits. Only a run whose last line reads SIGNOFF PASS is
 signed off. While rows are pending, `signoff run` ends in SIGNOFF OPEN.
+
+`make plots` redraws the datasheet's plots in `doc/` from the last signoff
+run and from `make swing_max`.
 
 To run one bench at one corner while you work:
 
