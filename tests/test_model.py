@@ -27,7 +27,7 @@ def near(expected, rel=1e-9):
 
 
 def typical(**changes):
-    """Parameters at the typical values of the brief, with `changes` applied."""
+    """Parameters at typical values of the circuit, with `changes` applied."""
     parameters = model.Parameters(
         r=3e6, a_ls=0.886, g_m1=2.4e-6, c_in=0.2e-12, c_d=140e-15,
         c1=0.5e-12, c2=24.7e-12, c_fb=0.3e-12, gbw=5e6, a0=7000.0, r_pr=40e9,
