@@ -256,7 +256,7 @@ def test_post_noise_interpolates_on_log_frequency(tmp_path):
     density = 1e-13 * np.sqrt(1 + 1e3 / frequency)
     np.savetxt(tmp_path / "noise.txt", np.column_stack([frequency, density]))
     for label in ("100", "1k", "5k"):
-        (tmp_path / f"noise_{label}.raw").write_text((CASES / "noise_1k_two_blocks.raw").read_text())
+        (tmp_path / f"noise_{label}.raw").write_text((CASES / "noise_1k_two_blocks.txt").read_text())
     done = run_post("noise", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
@@ -291,7 +291,7 @@ def test_integral_refuses_a_band_outside_the_sweep():
 # Noise split among blocks
 
 def test_block_shares_count_device_totals_in_power():
-    shares = measure.block_shares(measure.read_raw(CASES / "noise_1k_two_blocks.raw"))
+    shares = measure.block_shares(measure.read_raw(CASES / "noise_1k_two_blocks.txt"))
 
     # The OTA device counts by its total (4 uV), not by its parts, and terms add in power
     assert shares["xota"] == pytest.approx(100 * 16 / 18, rel=1e-4)
@@ -302,12 +302,12 @@ def test_block_shares_count_device_totals_in_power():
 
 def test_block_shares_refuse_a_split_that_misses_the_total():
     with pytest.raises(measure.MeasureError, match="adds up"):
-        measure.block_shares(measure.read_raw(CASES / "noise_1k_wrong_sum.raw"))
+        measure.block_shares(measure.read_raw(CASES / "noise_1k_wrong_sum.txt"))
 
 
 def test_read_raw_refuses_garbled_and_missing_files(tmp_path):
     with pytest.raises(measure.MeasureError, match="not a number"):
-        measure.read_raw(CASES / "noise_1k_garbled.raw")
+        measure.read_raw(CASES / "noise_1k_garbled.txt")
     with pytest.raises(measure.MeasureError, match="no such file"):
         measure.read_raw(tmp_path / "none.raw")
     (tmp_path / "short.raw").write_text("Title: x\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\nValues:\n 0\t1e3\n")
