@@ -20,7 +20,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VCG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MRD l=51u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Rd triode, 18 um2 for flicker, W/L for VRD 0.1 V at ff_hot_low, well on D so the body halves the square-law term} 300 -70 0 0 0.2 0.2 {}
+T {Rd triode, 18 um2 for flicker, W/L keeps VRD above 0.1 V at ff_hot_low (127 mV, rd bench), well on D so the body halves the square-law term} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VRD}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=D}

@@ -320,7 +320,7 @@ C {lab_pin.sym} 500 1540 0 0 {name=l222 lab=VBP}
 C {lab_pin.sym} 540 1570 0 1 {name=l223 lab=TAIL}
 C {lab_pin.sym} 540 1540 0 1 {name=l224 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1820 1540 0 0 {name=CVRD model=cap_cmim w=141.4e-6 l=141.4e-6 m=1 spiceprefix=X}
-T {30 pF on VRD, returned to VDD, filters the follower's noise above 2 kHz} 1860 1470 0 0 0.2 0.2 {}
+T {30 pF on VRD, returned to VDD, the servo's dominant pole, loop crossing near 400 Hz at tt (loop bench)} 1860 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1510 0 1 {name=l241 lab=VDD}
 C {lab_pin.sym} 1820 1570 0 1 {name=l242 lab=VRD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 220 0 0 {name=MFSR l=10u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
