@@ -13,7 +13,9 @@ IB in 0 80n
 CIN in 0 1p
 IAC in 0 dc 0 ac 1
 
-* Block under test, follower outputs loaded with 5 fF
+* Block under test, follower outputs loaded with their 5 fF of wiring. The OTA
+* and the pseudo-resistor's divider that follow load only the followers'
+* sources, which the row at D does not see.
 XCG vdd 0 in vcg vrd vbn d dl dlr cgstage
 CDL dl 0 5f
 CDLR dlr 0 5f

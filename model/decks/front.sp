@@ -1,14 +1,20 @@
-* model deck: input stage with its bias
+* model deck: input stage with its bias and its loads
 
-* Bias core, input bias and input stage wired as in the top level. VRD passes
-* through a source that injects on Rd's gate line, and the sink's current
-* through a source that reads I_B.
+* Every block wired as in the top level, so that D, DL and DLR carry the OTA,
+* the pseudo-resistor and its divider as their next stages. VRD passes through
+* a source that injects on Rd's gate line, and the sink's current through a
+* source that reads I_B.
 vdd vdd 0 {vdd}
 xbias vdd 0 vbn vbp bias_gm
 xinbias vdd 0 vbn vbp insink vcg vrdline replica replica inbias
 vib in insink 0
 vrdinject vrdline vrd dc 0 ac 0
 xcg vdd 0 in vcg vrd vbn d dl dlr cgstage
+xota vdd 0 dl fb ao vbn ota
+xcap vdd 0 ao fb capfb
+xpseudo vdd 0 vbp ao fb dl dlr pseudores
+xbuf vdd 0 ao out vbn buffer
+cload out 0 2p
 
 * Photodiode, photocurrent and a current probe at D
 cpd in 0 1p
@@ -16,7 +22,7 @@ idark in 0 100p
 iph in 0 dc 0 ac 1
 iprobe d 0 dc 0 ac 0
 
-* Wire loads of the top level on these nets
+* Wire loads of the top level
 cw_vbn vbn 0 20f
 cw_vbp vbp vdd 10f
 cw_vcg vcg 0 5f
@@ -24,6 +30,9 @@ cw_vrd vrd vdd 5f
 cw_in in 0 10f
 cw_dl dl 0 5f
 cw_dlr dlr 0 5f
+cw_fb fb 0 10f
+cw_ao ao 0 8f
+cw_out out 0 10f
 
 .options method=gear reltol=1e-4 gmin=1e-15 itl2=500
 .control

@@ -2,7 +2,9 @@
 
 * Hold VCG, VRD and VBN at their operating points from the front deck, and
 * feed I_B from an ideal source, so that the noise at D is Rd's alone. M1
-* adds none, because its source sees an ideal current source.
+* adds none, because its source sees an ideal current source. D carries its
+* own next stage, the two followers inside cgstage, and DL and DLR are left
+* open because they load only those followers' sources.
 vdd vdd 0 {vdd}
 vvcg vcg 0 {vcg_v}
 vvrd vrd 0 {vrd_v}
