@@ -200,6 +200,10 @@ Layout traps met
   and left MFK open in LVS. They now start from the Activ's bottom edge.
 * A full-length well-tie strip on Rd put 15.4 fF on D. Three short ties bring
   D's wiring to 11.8 fF.
+* With Rd typed a decade short for the planted fault, its source stripe
+  landed over the follower pair, and extraction found VDD shorted to D. The
+  fault's patch also brings the source east of the D row before it turns
+  down, and the product script is unchanged.
 * Runs of ``signoff sim`` for the same bench at different corners share one
   run folder, which each run empties first, so they must not run together.
 

@@ -218,7 +218,8 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - VRD runs out of range at ss, 70 °C and 1.08 V.
      - minor
      - Rd at 0.36u/51u. VRD sits at 127 mV at ff_hot and 130 mV at ss,
-       70 °C, both at 1.08 V.
+       70 °C, both at 1.08 V (``rd`` bench in the signoff run, cgstage
+       extracted).
      - rows ``vrd_headroom`` and ``vrd_headroom_ss_hot``,
        ``doc/crossings.rst``
      - built
