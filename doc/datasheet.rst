@@ -162,9 +162,9 @@ run. Min and max are over the three corners.
      - ≤ 15, stretch
      - 27.4, missed
      - 32.7, missed
-     - 40.5, missed
+     - 40.6, missed
      - 27.4
-     - 40.5
+     - 40.6
      - model
    * - Output swing at 1 kHz, 1.08 V (mVpp)
      - ≥ 300
@@ -402,18 +402,18 @@ term, the VRD line through Rd's gate, and the dark current's shot noise.
      - ff_hot model
      - ff_hot transistors
    * - Zt at 5 kHz (MΩ)
-     - 127.9
+     - 127.8
      - 128.5
-     - 110.4
+     - 110.3
      - 110.8
      - 93.4
      - 93.8
    * - Bandwidth (kHz)
-     - 172
+     - 169
      - 199
-     - 201
+     - 197
      - 228
-     - 233
+     - 227
      - 269
    * - Phase departure (°)
      - 3.9
@@ -425,20 +425,20 @@ term, the VRD line through Rd's gate, and the dark current's shot noise.
    * - Input noise at 5 kHz (fA/√Hz)
      - 152.1
      - 156.1
-     - 173.1
+     - 173.2
      - 177.7
-     - 206.1
+     - 206.2
      - 212.0
    * - Input noise, 10 Hz to 10 kHz (pA)
      - 27.4
      - 26.7
      - 32.7
      - 32.1
-     - 40.5
+     - 40.6
      - 39.3
 
-The model reads the noise within 0.25 dB and Zt within 0.5 %, and it reads
-the bandwidth 12 to 14 % low. Its OTA is reduced to two poles and its input
+The model reads the noise within 0.25 dB and Zt within 0.6 %, and it reads
+the bandwidth 14 to 16 % low. Its OTA is reduced to two poles and its input
 stage to two independent poles, which is a likely cause. The transistor figures of this table come from
 the model bench's own whole-circuit runs. Rd's share of the power at 5 kHz is
 44 to 48 % in the model, the sink's 17 to 20 %. With Rd's length typed a

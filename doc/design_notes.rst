@@ -183,9 +183,11 @@ gain there is about 900, and the product of gain and frequency on its
 a second pole near 1.3 MHz pulls the unity crossing in. The OTA's model deck
 now carries C1, the divider and the buffer, takes GBW as the largest
 |A(f)|·f and the second pole from the phase at the loop's crossover, and the
-model reads 201 kHz at tt. The same divider costs loop gain: the stage from
-DL to AO gives 47.0 against the ratio's 50 at tt (a copy of the model's
-whole-circuit deck that printed V(AO)/V(DL)).
+model read 201 kHz at tt. With the input-stage deck later wired to its next
+stages it reads 197 kHz against 228 kHz on the transistors (signoff run).
+The same divider costs loop gain: the stage from DL to AO gives 47.0 against
+the ratio's 50 at tt (a copy of the model's whole-circuit deck that printed
+V(AO)/V(DL)).
 
 Layout traps met
 ----------------

@@ -73,8 +73,8 @@ typical and maximum, and the plots.
 
 | Row | Limit | tt sch | tt ext | tt model | ss_cold sch | ss_cold ext | ss_cold model | ff_hot sch | ff_hot ext | ff_hot model |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Zt at 5 kHz (MΩ) | ≥ 50 | 108.7 | 110.8 | 110.4 | 126.6 | 128.5 | 127.9 | 91.7 | 93.8 | 93.4 |
-| bandwidth (kHz) | ≥ 50 | 236 | 228 | 201 | 207 | 199 | 172 | 278 | 269 | 233 |
+| Zt at 5 kHz (MΩ) | ≥ 50 | 108.7 | 110.8 | 110.3 | 126.6 | 128.5 | 127.8 | 91.7 | 93.8 | 93.4 |
+| bandwidth (kHz) | ≥ 50 | 236 | 228 | 197 | 207 | 199 | 169 | 278 | 269 | 227 |
 | phase departure, 100 Hz to 5 kHz (°) | ≤ 10 | 3.6 | 3.8 | 4.2 | 3.4 | 3.6 | 3.9 | 6.7 | 7.1 | 7.8 |
 | input noise at 5 kHz (fA/√Hz) | ≤ 250 | 179 | 178 | 173 | 157 | 156 | 152 | 213 | 212 | 206 |
 | swing at 1.08 V (mVpp) | ≥ 300 | 320 | 320 |  | 320 | 321 |  | 320 | 319 |  |
@@ -90,7 +90,7 @@ typical and maximum, and the plots.
 | VRD at 1.08 V (mV) | ≥ 100 | 196 | 196 |  | 220 | 220 |  | 127 | 127 |  |
 | AO − FB (mV) | ±50 | 29.9 | 30.3 |  | 10.3 | 10.5 |  | 41.5 | 42.4 |  |
 | servo phase margin (°) | ≥ 60 | 95.4 | 95.4 |  | 93.1 | 93.1 |  | 106.5 | 106.2 |  |
-| input noise at 1 kHz (fA/√Hz) | ≤ 250 | 330, missed | 327, missed | 297, missed | 276, missed | 273, missed | 250.1, missed | 425, missed | 422, missed | 370, missed |
+| input noise at 1 kHz (fA/√Hz) | ≤ 250 | 330, missed | 327, missed | 297, missed | 276, missed | 273, missed | 250.3, missed | 425, missed | 422, missed | 370, missed |
 | recovery after power-up (ms) | ≤ 100 | 200, missed | 200, missed |  | 200, missed | 200, missed |  | 160, missed | 141, missed |  |
 | recovery after a light step (ms) | ≤ 100 | 199, missed | 178, missed |  | 199, missed | 199, missed |  | 85 | 77 |  |
 
