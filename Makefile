@@ -8,9 +8,25 @@ SUBCIRCUITS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout pictures plots rules sim test unit signoff crossings swing_max recovery_crossings clean
+# Python packages go into a virtual environment under build/, because a
+# distribution's own python3 refuses pip. Its bin folder leads PATH, so the
+# benches' post scripts and the model bench run with its interpreter too.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+PACKAGES := numpy pytest klayout==0.30.12
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv netlist layout pictures plots rules sim test unit signoff crossings swing_max recovery_crossings clean
 
 all: netlist
+
+# Make the virtual environment once
+venv: $(PYTHON)
+
+$(PYTHON):
+	@echo "venv $(VENV)"
+	@python3 -m venv $(VENV)
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 netlist: $(NETLISTS) $(SUBCIRCUITS)
 
@@ -33,11 +49,11 @@ build/cells/bias_gm_nostart.spice: build/cells/bias_gm.spice
 	sed 's/^XMSTART VBP /XMSTART OPEN /' $< > $@
 
 # Type out the capacitor array and the pseudo-resistor stack
-xschem/capfb.sch: xschem/capfb.py
-	python3 xschem/capfb.py $@
+xschem/capfb.sch: xschem/capfb.py | $(PYTHON)
+	$(PYTHON) xschem/capfb.py $@
 
-xschem/pseudores.sch: xschem/pseudores.py
-	python3 xschem/pseudores.py $@
+xschem/pseudores.sch: xschem/pseudores.py | $(PYTHON)
+	$(PYTHON) xschem/pseudores.py $@
 
 # Draw each block that has a layout script. layout/draw.py holds the helpers
 # that the input stage and the OTA share.
@@ -65,18 +81,18 @@ pictures: layout
 	done
 
 # Draw the datasheet's plots into doc/ from the records of the last signoff run and of make swing_max
-plots: pictures
-	python3 -m pip install --quiet --disable-pip-version-check matplotlib
-	python3 scripts/plots.py
+plots: pictures $(PYTHON)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plots.py
 
 # Measure the latch-up tie distance and the wide-line spacing on each drawn block
-rules: layout
+rules: layout $(PYTHON)
 	@status=0; for gds in $(LAYOUTS); do \
-	  echo "== rules $$gds"; python3 scripts/layout_rules.py $$gds || status=1; \
+	  echo "== rules $$gds"; $(PYTHON) scripts/layout_rules.py $$gds || status=1; \
 	done; exit $$status
 
 # Run every bench at tt and print the results table
-sim: netlist layout
+sim: netlist layout $(PYTHON)
 	@missed=""; for bench in $(BENCHES); do \
 	  echo "== bench $$bench at tt"; \
 	  signoff sim signoff/distia.toml $$bench --corner tt || missed="$$missed $$bench"; \
@@ -85,24 +101,24 @@ sim: netlist layout
 	echo "== every bench met its rows at tt"
 
 # Run each block's shortest deck at the crossings outside CI
-crossings: netlist
-	python3 scripts/crossings
+crossings: netlist $(PYTHON)
+	$(PYTHON) scripts/crossings
 
 # Raise the output swing at 1.08 V until THD reaches 1 %
-swing_max: netlist
-	python3 scripts/swing_max
+swing_max: netlist $(PYTHON)
+	$(PYTHON) scripts/swing_max
 
 # Run the recovery bench at the crossings
-recovery_crossings: netlist
-	python3 scripts/recovery_crossings
+recovery_crossings: netlist $(PYTHON)
+	$(PYTHON) scripts/recovery_crossings
 
 # Run the measurement tests, then the sign-off on every configuration
 test: netlist unit rules signoff
 
-unit:
-	python3 -m pytest -q tests
+unit: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout $(PYTHON)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

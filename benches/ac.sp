@@ -28,12 +28,14 @@ alter @iph[dc] = 10e-9
 ac dec 40 1 10meg
 wrdata ac_light.txt v(out)
 
-* Measure the gain from VDD to OUT
+* Measure the worst gain from VDD to OUT from 100 Hz to 10 kHz. Rd's servo
+* and the bias filters act below 1 kHz, so the gain peaks low in the band.
 alter @iph[dc] = 0
 alter @iph[acmag] = 0
 alter @vdd[acmag] = 1
-ac lin 1 1e3 1e3
-let vdd_gain = mag(v(out))
-print vdd_gain
+ac dec 20 100 10k
+let vdd_gain = vecmax(mag(v(out)))
+let vdd_gain_1k = mag(v(out)[20])
+print vdd_gain vdd_gain_1k
 .endc
 .end
