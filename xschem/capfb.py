@@ -3,7 +3,7 @@ import sys
 
 # Array geometry
 SIZE = 12
-FEEDBACK = ((5, 5), (6, 6))
+FEEDBACK = ((5, 5), (5, 6), (6, 5), (6, 6))
 
 # C2 units returned to VSS. DL follows VDD with the LS follower's gain of
 # about 0.9, so 90 units to VDD and 8 to VSS cancel the supply at AO.

@@ -13,61 +13,61 @@ C {opin.sym} -400 -300 0 0 {name=p6 lab=VCG}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=VRD}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=REPLICA}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=SENSE}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB1 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB1 l=7u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {I_B source, 10 in series of W 1.25u for 79 nA at tt from the stacked core} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=mpb_1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MPB2 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MPB2 l=7u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=mpb_1}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=mpb_2}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPB3 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MPB3 l=7u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 560 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=mpb_2}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=VBP}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=mpb_3}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MPB4 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MPB4 l=7u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 820 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=mpb_3}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=mpb_4}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPB5 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MPB5 l=7u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 1080 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=mpb_4}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=mpb_5}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPB6 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPB6 l=7u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 1340 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=mpb_5}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=mpb_6}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPB7 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPB7 l=7u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 1600 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -30 0 1 {name=l25 lab=mpb_6}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=VBP}
 C {lab_pin.sym} 1580 30 0 1 {name=l27 lab=mpb_7}
 C {lab_pin.sym} 1580 0 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MPB8 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MPB8 l=7u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 1860 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 -30 0 1 {name=l29 lab=mpb_7}
 C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=VBP}
 C {lab_pin.sym} 1840 30 0 1 {name=l31 lab=mpb_8}
 C {lab_pin.sym} 1840 0 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPB9 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPB9 l=7u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 40 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 190 0 1 {name=l33 lab=mpb_8}
 C {lab_pin.sym} -20 220 0 0 {name=l34 lab=VBP}
 C {lab_pin.sym} 20 250 0 1 {name=l35 lab=mpb_9}
 C {lab_pin.sym} 20 220 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPB10 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 220 0 0 {name=MPB10 l=7u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 10, see MPB1} 300 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 190 0 1 {name=l37 lab=mpb_9}
 C {lab_pin.sym} 240 220 0 0 {name=l38 lab=VBP}
@@ -95,7 +95,7 @@ C {sg13g2_pr/cap_cmim.sym} 1300 220 0 0 {name=CVCG model=cap_cmim w=36.5e-6 l=36
 T {VCG filter capacitor, VCG on the bottom plate} 1340 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 190 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1300 250 0 1 {name=l54 lab=VCG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MSR l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=MSR l=180u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sink replica, same size as MSK} 1600 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 190 0 1 {name=l55 lab=SINKR}
 C {lab_pin.sym} 1540 220 0 0 {name=l56 lab=SINKRG}
@@ -105,7 +105,7 @@ C {sg13g2_pr/cap_cmim.sym} 260 440 0 0 {name=CSINK model=cap_cmim w=141.4e-6 l=1
 T {30 pF sink gate filter, MSK's gate current through MFS puts the corner at 60 Hz at ff_hot, SINKG on the bottom plate} 300 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 410 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 260 470 0 1 {name=l68 lab=SINKG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=MSK l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=MSK l=180u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {I_B sink, long for 0.4 V overdrive and low gm} 560 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 410 0 1 {name=l69 lab=IN}
 C {lab_pin.sym} 500 440 0 0 {name=l70 lab=SINKG}
@@ -335,13 +335,13 @@ C {lab_pin.sym} 20 410 0 1 {name=lx5 lab=SINKR}
 C {lab_pin.sym} -20 440 0 0 {name=lx6 lab=SINKR}
 C {lab_pin.sym} 20 470 0 1 {name=lx7 lab=SINKG}
 C {lab_pin.sym} 20 440 0 1 {name=lx8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MRS l=50u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MRS l=180u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of I_B for the Rd replica, on the replica gate so the sink filter carries one gate} 820 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 410 0 1 {name=lx9 lab=REPLICA}
 C {lab_pin.sym} 760 440 0 0 {name=lx10 lab=SINKRG}
 C {lab_pin.sym} 800 470 0 1 {name=lx11 lab=VSS}
 C {lab_pin.sym} 800 440 0 1 {name=lx12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=MRR l=51u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=MRR l=76u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Rd replica, same W, L, orientation and well as MRD} 1340 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 410 0 1 {name=lx13 lab=VDD}
 C {lab_pin.sym} 1280 440 0 0 {name=lx14 lab=VRD}

@@ -59,7 +59,7 @@ C {lab_pin.sym} 920 370 0 1 {name=l33 lab=N1}
 C {lab_pin.sym} 880 400 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 920 430 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 920 400 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {Miller capacitor, 0.29 pF, unity gain near 5.5 MHz with 0.5 pF (ota.toml), 71 deg in the loop} 440 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -230 0 1 {name=l37 lab=X}
 C {lab_pin.sym} 400 -170 0 1 {name=l38 lab=Z}

@@ -52,7 +52,7 @@ def main(path):
     sheet = Sheet()
 
     # Replica current, 2 nA a tap at tt
-    sheet.mos(PMOS, 0, 0, "MPREF", "nd", "VBP", "VDD", "VDD", "l=40u w=1u ng=1",
+    sheet.mos(PMOS, 0, 0, "MPREF", "nd", "VBP", "VDD", "VDD", "l=40u w=2u ng=1",
               "1/20 of the core's PMOS, about 100 nA")
     sheet.mos(NMOS, PITCH, 0, "MND", "nd", "nd", "VSS", "VSS", "l=8u w=8u ng=1",
               "sink reference, 1/50 to each tap sink")
