@@ -20,7 +20,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VCG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MRD l=76u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Rd triode, 18 um2 for flicker, W/L keeps VRD above 0.1 V at ff_hot_low (127 mV, rd bench), well on D so the body halves the square-law term} 300 -70 0 0 0.2 0.2 {}
+T {Rd triode, W/L for 0.2 V at 45 nA, 23 um2 for flicker at 1 kHz, keeps VRD at 136 mV at ff_hot_low (rd bench), well on D so the body halves the square-law term} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VRD}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=D}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=VBNF}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MFK l=60u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink gate filter pseudo-resistor, narrow and long to stay above 1 GOhm hot} 1340 -70 0 0 0.2 0.2 {}
+T {sink gate filter pseudo-resistor, 60u long, its share of the 1 kHz noise at ff_hot fell from 12 to 8 % against 20u} 1340 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=VBN}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=VBN}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=VBNF}

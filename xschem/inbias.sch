@@ -14,7 +14,7 @@ C {opin.sym} -400 -280 0 0 {name=p7 lab=VRD}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=REPLICA}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=SENSE}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB1 l=7u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {I_B source, 10 in series of W 1.25u for 79 nA at tt from the stacked core} 40 -70 0 0 0.2 0.2 {}
+T {I_B source, 10 in series of 1.25u/7u for 45 nA at tt from the stacked core} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=mpb_1}
@@ -102,11 +102,11 @@ C {lab_pin.sym} 1540 220 0 0 {name=l56 lab=SINKRG}
 C {lab_pin.sym} 1580 250 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 1580 220 0 1 {name=l58 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 260 440 0 0 {name=CSINK model=cap_cmim w=141.4e-6 l=141.4e-6 m=1 spiceprefix=X}
-T {30 pF sink gate filter, MSK's gate current through MFS puts the corner at 60 Hz at ff_hot, SINKG on the bottom plate} 300 370 0 0 0.2 0.2 {}
+T {30 pF sink gate filter, its corner follows MSK's gate current through MFS, SINKG on the bottom plate} 300 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 410 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 260 470 0 1 {name=l68 lab=SINKG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=MSK l=180u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {I_B sink, long for 0.4 V overdrive and low gm} 560 370 0 0 0.2 0.2 {}
+T {I_B sink, W/L halved with I_B to keep its overdrive, 54 um2 against flicker at 1 kHz} 560 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 410 0 1 {name=l69 lab=IN}
 C {lab_pin.sym} 500 440 0 0 {name=l70 lab=SINKG}
 C {lab_pin.sym} 540 470 0 1 {name=l71 lab=VSS}
