@@ -5,7 +5,11 @@
 
 * Supply and load
 vdd vdd 0 dc {vdd} ac 0
-xdut vdd 0 in out distia
+xdut vdd 0 in out settle distia
+
+* SETTLE held low through 1 kOhm with 10 ns edges
+vsettle settle_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rsettle settle_drive settle 1k
 cload out 0 2p
 
 * Photodiode and photocurrent, pulled out of IN

@@ -8,16 +8,21 @@ xdiode in 0 photodiode
 iph in 0 dc 0
 cload out 0 2p
 
+* SETTLE through 1 kOhm, low for the first sweeps and high for the last
+vsettle settle_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rsettle settle_drive settle 1k
+
 * Wire the leaves as the top level does, with each loop broken at a MOS gate.
 * A 1e15 H inductor closes the loop at DC, so the operating point is unchanged,
 * and the AC test source drives the gate through 1 F. The inductor must stay
 * open against FB's impedance, which is near 100 GOhm at 0.1 Hz at ss and 0 C.
 xbias vdd 0 vbn vbp bias_gm
-xinbias vdd 0 vbn vbp in vcg vrd replica sense inbias
-xcg vdd 0 in vcg vrd vbn d dl dlr cgstage
-xota vdd 0 dl inn ao vbn ota
+xinbias vdd 0 vbn vbp in vcg vrd replica sense fast inbias
+xcg vdd 0 in vcg vrd vbn d dl dlr fast cgstage
+xota vdd 0 dl inn ao vbn stage1 ota
 xcap vdd 0 ao fb capfb
-xpseudo vdd 0 vbp ao fb dl dlr pseudores
+xpseudo vdd 0 vbp ao fb dl dlr fast pseudores
+xsettle vdd 0 vbn vbp settle stage1 fast settle
 xbuf vdd 0 ao out vbn buffer
 
 * Servo loop break, REPLICA to SENSE
@@ -42,6 +47,9 @@ cw_dlr dlr 0 5f
 cw_fb fb 0 10f
 cw_ao ao 0 8f
 cw_out out 0 10f
+cw_settle settle 0 5f
+cw_fast fast 0 20f
+cw_stage1 stage1 0 3f
 
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
@@ -67,5 +75,17 @@ alter @vservo[acmag] = 1
 ac dec 40 1e-4 100meg
 let loop_servo = -v(replica) / v(sense)
 wrdata loop_servo.txt loop_servo
+
+* Hold SETTLE high and break the OTA loop again
+alter @vservo[acmag] = 0
+alter @vota[acmag] = 1
+alter @vsettle[dc] = $&op1.v(vdd)
+alter @vsettle[pulse] = [ $&op1.v(vdd) $&op1.v(vdd) 0 10n 10n 1 2 ]
+ac dec 40 0.1 100meg
+let loop_ota_settle = -v(fb) / v(inn)
+wrdata loop_ota_settle.txt loop_ota_settle
+op
+let fast_v = v(fast)
+print fast_v
 .endc
 .end

@@ -266,6 +266,51 @@ def settling_time(time, signal, final, band, start, end):
     return float(time[last + 1] - start)
 
 
+def step_at(time, signal, event, delay):
+    """How far the signal moves from the instant `event` to `delay` after it, as a magnitude."""
+    if not time[0] <= event < event + delay <= time[-1]:
+        raise MeasureError(f"{event:g} s to {event + delay:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+    before, after = np.interp([event, event + delay], time, signal)
+    return float(abs(after - before))
+
+
+def crossings(time, signal, level, rising):
+    """Times at which the signal crosses `level` upwards (rising) or downwards, interpolated."""
+    above = np.asarray(signal) > level
+    if rising:
+        found = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for index in found:
+        share = (level - signal[index]) / (signal[index + 1] - signal[index])
+        times.append(float(time[index] + share * (time[index + 1] - time[index])))
+    return times
+
+
+def trip_and_release(time, signal, level, start):
+    """The first rise of a logic signal through `level` after `start`, and its last fall after that rise.
+
+    A signal that never rises after `start`, or is still high at the end of
+    the record, has no release and fails.
+    """
+    rises = [moment for moment in crossings(time, signal, level, True) if moment >= start]
+    if not rises:
+        raise MeasureError(f"the signal never rises through {level:g} after {start:g} s")
+    if signal[-1] > level:
+        raise MeasureError("the signal is still high at the end of the record")
+    falls = [moment for moment in crossings(time, signal, level, False) if moment > rises[0]]
+    return rises[0], falls[-1]
+
+
+def last_fall(time, signal, level, start):
+    """The last fall of a logic signal through `level` after `start`, or `start` when it is low throughout."""
+    if signal[-1] > level:
+        raise MeasureError("the signal is still high at the end of the record")
+    falls = [moment for moment in crossings(time, signal, level, False) if moment >= start]
+    return falls[-1] if falls else float(start)
+
+
 # Output
 
 def report(figures):

@@ -69,30 +69,63 @@ def swing():
 
 
 def loop():
-    """Phase margin of each loop gain that the loop bench wrote."""
+    """Phase margin of each loop gain that the loop bench wrote, the OTA's also with SETTLE high."""
     figures = {}
-    for name, file in (("pm_deg", "loop_ota.txt"), ("servo_pm_deg", "loop_servo.txt")):
+    for name, file in (("pm_deg", "loop_ota.txt"), ("servo_pm_deg", "loop_servo.txt"),
+                       ("pm_settle_deg", "loop_ota_settle.txt")):
         frequency, gain = measure.ac_response(folder() / file)
         figures[name] = measure.phase_margin(frequency, gain)
     measure.report(figures)
 
 
-# Length of each transient in benches/recovery.sp
+# Length of each transient in benches/recovery.sp, and the time of its light step
 RECOVERY_RUN = 0.2
+LIGHT_STEP = 1e-3
 
 
 def recovery():
-    """Time from power-up and from a 0 to 10 nA light step until OUT stays within 5 mV of its level."""
+    """Time from power-up and from a 0 to 10 nA light step until OUT stays within 5 mV of its level,
+    and the times at which FAST rises and falls."""
     finals = measure.read_numbers(folder() / "finals.txt", 2)
+    supply = measure.read_numbers(folder() / "supply.txt", 1)[0]
     figures = {}
     for name, file, final, start in (("power_ms", "recovery_power.txt", finals[0], 0.0),
-                                     ("light_ms", "recovery_light.txt", finals[1], 1e-3)):
+                                     ("light_ms", "recovery_light.txt", finals[1], LIGHT_STEP)):
         table = measure.read_table(folder() / file, 2)
         figures[name] = 1e3 * measure.settling_time(table[:, 0], table[:, 1], final, 5e-3, start, RECOVERY_RUN)
+
+    # Time FAST after power-up, from the start
+    fast = measure.read_table(folder() / "recovery_power_fast.txt", 2)
+    figures["fast_power_release_ms"] = 1e3 * measure.last_fall(fast[:, 0], fast[:, 1], supply / 2, 0.0)
+
+    # Time FAST and the detector after the light step, from the step
+    fast = measure.read_table(folder() / "recovery_light_fast.txt", 2)
+    trip, release = measure.trip_and_release(fast[:, 0], fast[:, 1], supply / 2, LIGHT_STEP)
+    detector = measure.read_table(folder() / "recovery_light_detector.txt", 2)
+    clear = measure.last_fall(detector[:, 0], detector[:, 1], supply / 2, LIGHT_STEP)
+    figures["fast_light_trip_ms"] = 1e3 * (trip - LIGHT_STEP)
+    figures["fast_light_release_ms"] = 1e3 * (release - LIGHT_STEP)
+    figures["fast_light_hold_ms"] = 1e3 * (release - clear)
     measure.report(figures)
 
 
-BENCHES = {"ac": ac, "noise": noise, "swing": swing, "loop": loop, "recovery": recovery}
+# Length of the run in benches/settle.sp
+SETTLE_RUN = 0.1
+
+
+def settle():
+    """Time from SETTLE falling until OUT stays within 5 mV of its level with SETTLE low, and OUT's move
+    from the fall to 20 us after it."""
+    final, release = measure.read_numbers(folder() / "settle_finals.txt", 2)
+    table = measure.read_table(folder() / "settle_out.txt", 2)
+    time, output = table[:, 0], table[:, 1]
+    measure.report({
+        "settle_ms": 1e3 * measure.settling_time(time, output, final, 5e-3, release, SETTLE_RUN),
+        "settle_step_mv": 1e3 * measure.step_at(time, output, release, 20e-6),
+    })
+
+
+BENCHES = {"ac": ac, "noise": noise, "swing": swing, "loop": loop, "recovery": recovery, "settle": settle}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -5,7 +5,12 @@
 
 * Supply ramp from 0 V over 10 us, load and photodiode
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-xdut vdd 0 in out distia
+xdut vdd 0 in out settle distia
+
+* SETTLE through 1 kOhm. The power-up follows VDD up and holds it for T_SETTLE =
+* 2 ms after VDD is in range, then drops it in 10 ns. The light step runs with SETTLE low.
+vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0)
+rsettle settle_drive settle 1k
 cload out 0 2p
 xdiode in 0 photodiode
 iph in 0 dc 0 pulse(0 0 1 2u 2u 1 2)
@@ -23,16 +28,22 @@ op
 let out_light = v(out)
 alter @iph[dc] = 0
 echo "$&op1.out_dark $&op2.out_light" > finals.txt
+echo "$&op1.v(vdd)" > supply.txt
 
 * Power up from 0 V. The slowest pole, the pseudo-resistor with C1, is near
 * 15 ms, so a 20 us step resolves it and 200 ms holds several of it.
 tran 0.1u 200m 0 20u uic
 wrdata recovery_power.txt v(out)
+wrdata recovery_power_fast.txt v(xdut.fast)
 
 * Step the light from 0 to 10 nA at 1 ms, from the operating point
 alter @vdd[pwl] = [ 0 $&op1.v(vdd) 1 $&op1.v(vdd) ]
 alter @iph[pulse] = [ 0 10n 1m 2u 2u 1 2 ]
+alter @vsettle[pwl] = [ 0 0 1 0 ]
 tran 10u 200m 0 20u
 wrdata recovery_light.txt v(out)
+wrdata recovery_light_fast.txt v(xdut.fast)
+let detector = v(xdut.xsettle.low_trip) + v(xdut.xsettle.high_trip)
+wrdata recovery_light_detector.txt detector
 .endc
 .end

@@ -6,7 +6,11 @@
 * Supply ramp from 0 V. The DC value serves the operating point, the ramp the transient.
 .param tramp=1e-3
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-xdut vdd 0 in out distia
+xdut vdd 0 in out settle distia
+
+* SETTLE held low through 1 kOhm with 10 ns edges
+vsettle settle_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rsettle settle_drive settle 1k
 cload out 0 2p
 xdiode in 0 photodiode
 

@@ -5,7 +5,11 @@
 
 * Supply and load
 vdd vdd 0 {vdd}
-xdut vdd 0 in out distia
+xdut vdd 0 in out settle distia
+
+* SETTLE held low through 1 kOhm with 10 ns edges
+vsettle settle_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rsettle settle_drive settle 1k
 cload out 0 2p
 
 * Photodiode and a sine photocurrent riding on a DC level equal to its amplitude
@@ -37,6 +41,10 @@ tran 10u 86m 0 10u
 meas tran ao_mean avg v(xdut.ao) from=81m to=86m
 let ao_shift_mv = (ao_mean - op1.ao_op) * 1e3
 print ao_shift_mv
+
+* Read FAST's highest level, which stays low while the detector holds off
+meas tran fast_max_v max v(xdut.fast) from=0 to=86m
+print fast_max_v
 linearize v(out)
 wrdata swing.txt v(out)
 .endc

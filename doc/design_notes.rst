@@ -189,6 +189,32 @@ The same divider costs loop gain: the stage from DL to AO gives 47.0 against
 the ratio's 50 at tt (a copy of the model's whole-circuit deck that printed
 V(AO)/V(DL)).
 
+Fast mode feed into DL missed by 50 %
+------------------------------------
+
+In the fast mode the pseudo-resistor's replica at DL draws its boost current
+from DL, and DL is the OTA's + input. When SETTLE falls that current stops in
+nanoseconds, DL moves by the follower's change in V_GS, and the stack, now
+high again, lets AO move by 1 + C2/C1 times as much. A change of 1 nA at DL
+moves AO by about 3.4 mV at tt. The first feed, a PMOS from VBP sized at five
+times MPREF, supplied 282 nA against the 1.04 µA that the boost sink drew,
+because the sink runs in weak inversion at 0.12 V of gate and its current
+does not follow its W/L. A copy of the boost sink from nd into a PMOS mirror
+then fed 17 % too much, because the copy's drain sat at 0.76 V and the sink's
+at 0.30 V. A cascode gated by DL now holds the copy's drain within 10 mV of
+the sink's, and the replica at DL draws 1.76 nA in the fast mode against
+1.47 nA in the normal mode (``benches/blocks/pseudores_iv.sp`` at tt). The
+figure is systematic only. Mismatch of the feed mirror is not yet simulated.
+
+Operating point lost with the fast mode switches
+------------------------------------------------
+
+With the first fast mode netlist the loop bench lost its operating point at
+tt, and every step of gmin and source stepping failed. The feed switch into
+DL left a node between two devices that were both off, held only by the
+1e-15 S of gmin. The feed mirror's output now drives DL directly and is off
+with its diode while the copy's switch is open.
+
 Layout traps met
 ----------------
 

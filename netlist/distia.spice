@@ -1,23 +1,27 @@
 * distia top level
 
 * Photocurrent front end. IN is the photodiode cathode, OUT drives up to 2 pF.
+* SETTLE high holds the fast mode, as does the detector for 1 to 2 ms after the OTA leaves saturation.
 * The leaf cells come from their xschem schematics. The capacitors named cw_*
 * are estimated wire loads of the undrawn floorplan and belong to this level
 * only, so the leaf netlists stay comparable with a layout.
 
-.subckt distia VDD VSS IN OUT
+.subckt distia VDD VSS IN OUT SETTLE
 
 * Bias
 xbias VDD VSS VBN VBP bias_gm
-xinbias VDD VSS VBN VBP IN VCG VRD REPLICA REPLICA inbias
+xinbias VDD VSS VBN VBP IN VCG VRD REPLICA REPLICA FAST inbias
 
 * Input stage
-xcg VDD VSS IN VCG VRD VBN D DL DLR cgstage
+xcg VDD VSS IN VCG VRD VBN D DL DLR FAST cgstage
 
 * Capacitive gain stage
-xota VDD VSS DL FB AO VBN ota
+xota VDD VSS DL FB AO VBN STAGE1 ota
 xcap VDD VSS AO FB capfb
-xpseudo VDD VSS VBP AO FB DL DLR pseudores
+xpseudo VDD VSS VBP AO FB DL DLR FAST pseudores
+
+* Fast mode: SETTLE input, saturation detector and hold timer
+xsettle VDD VSS VBN VBP SETTLE STAGE1 FAST settle
 
 * Output buffer
 xbuf VDD VSS AO OUT VBN buffer
@@ -35,5 +39,10 @@ cw_dlr DLR VSS 5f
 cw_fb FB VSS 10f
 cw_ao AO VSS 8f
 cw_out OUT VSS 10f
+
+* Fast mode wire loads: FAST runs to every switch, STAGE1 from the OTA to the detector
+cw_settle SETTLE VSS 5f
+cw_fast FAST VSS 20f
+cw_stage1 STAGE1 VSS 3f
 
 .ends distia

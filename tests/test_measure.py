@@ -230,7 +230,7 @@ def run_post(bench, folder):
 
 
 def test_post_fails_clearly_without_its_file(tmp_path):
-    for bench in ("ac", "noise", "swing", "loop"):
+    for bench in ("ac", "noise", "swing", "loop", "settle"):
         done = run_post(bench, tmp_path)
         assert done.returncode == 1
         assert "no such file" in done.stderr
@@ -340,12 +340,126 @@ def test_settling_time_refuses_a_record_that_ends_before_the_event():
 
 def test_post_recovery_refuses_a_short_run(tmp_path):
     (tmp_path / "finals.txt").write_text("0.5 0.45\n")
+    (tmp_path / "supply.txt").write_text("1.2\n")
     time = np.linspace(1e-7, 0.2, 2001)
     np.savetxt(tmp_path / "recovery_power.txt", np.column_stack([time, 0.5 + 0.2 * np.exp(-time / 5e-3)]))
     np.savetxt(tmp_path / "recovery_light.txt", np.column_stack([time[:50], np.full(50, 0.5)]))
     done = run_post("recovery", tmp_path)
     assert done.returncode == 1
     assert "ends" in done.stderr
+
+
+# Fast mode timing
+
+def logic_pulse(time, rise, fall, high=1.2, edge=1e-6):
+    """A logic signal that rises at `rise` and falls at `fall`, with linear edges."""
+    up = np.clip((time - rise) / edge, 0, 1)
+    down = np.clip((time - fall) / edge, 0, 1)
+    return high * (up - down)
+
+
+def test_crossings_of_a_pulse_in_both_directions():
+    time = np.linspace(0, 10e-3, 10001)
+    signal = logic_pulse(time, 2e-3, 5e-3)
+    assert measure.crossings(time, signal, 0.6, True) == [pytest.approx(2e-3 + 0.5e-6, abs=1e-8)]
+    assert measure.crossings(time, signal, 0.6, False) == [pytest.approx(5e-3 + 0.5e-6, abs=1e-8)]
+
+
+def test_trip_and_release_takes_the_first_rise_and_the_last_fall():
+    time = np.linspace(0, 10e-3, 10001)
+    signal = logic_pulse(time, 2e-3, 3e-3) + logic_pulse(time, 4e-3, 6e-3)
+    trip, release = measure.trip_and_release(time, signal, 0.6, 1e-3)
+    assert trip == pytest.approx(2e-3, abs=2e-6)
+    assert release == pytest.approx(6e-3, abs=2e-6)
+
+
+def test_trip_and_release_ignores_a_pulse_before_the_start():
+    time = np.linspace(0, 10e-3, 10001)
+    signal = logic_pulse(time, 0.2e-3, 0.5e-3) + logic_pulse(time, 2e-3, 3.5e-3)
+    trip, release = measure.trip_and_release(time, signal, 0.6, 1e-3)
+    assert (trip, release) == (pytest.approx(2e-3, abs=2e-6), pytest.approx(3.5e-3, abs=2e-6))
+
+
+def test_trip_and_release_refuse_a_signal_that_never_rises_or_stays_high():
+    time = np.linspace(0, 10e-3, 10001)
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        measure.trip_and_release(time, np.zeros_like(time), 0.6, 1e-3)
+    with pytest.raises(measure.MeasureError, match="still high"):
+        measure.trip_and_release(time, logic_pulse(time, 2e-3, 20e-3), 0.6, 1e-3)
+
+
+def test_last_fall_of_a_signal_low_throughout_is_the_start():
+    time = np.linspace(0, 10e-3, 10001)
+    assert measure.last_fall(time, np.zeros_like(time), 0.6, 1e-3) == 1e-3
+    assert measure.last_fall(time, logic_pulse(time, 0, 4e-3), 0.6, 0.0) == pytest.approx(4e-3, abs=2e-6)
+
+
+def test_step_at_in_both_directions():
+    time = np.linspace(0, 1e-3, 1001)
+    for sign in (1, -1):
+        signal = 0.5 + sign * 0.012 * (time > 0.5e-3)
+        assert measure.step_at(time, signal, 0.4e-3, 0.2e-3) == pytest.approx(0.012, rel=1e-6)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.step_at(time, time, 0.99e-3, 20e-6)
+
+
+def settle_case(folder, release=2.01e-3, final=0.5, tau=10e-3, step=0.015):
+    """A settle bench record: OUT jumps by `step` at the release, then decays to `final` with `tau`."""
+    (folder / "settle_finals.txt").write_text(f"{final} {release}\n")
+    time = np.linspace(0, 0.1, 100001)
+    after = final + 0.1 * np.exp(-(time - release) / tau)
+    signal = np.where(time <= release + 1e-6, final + 0.1 - step, after)
+    np.savetxt(folder / "settle_out.txt", np.column_stack([time, signal]))
+
+
+def test_post_settle_prints_its_figures(tmp_path):
+    settle_case(tmp_path)
+    done = run_post("settle", tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert float(figures["settle_ms"]) == pytest.approx(10 * math.log(0.1 / 5e-3), rel=0.01)
+    assert float(figures["settle_step_mv"]) == pytest.approx(15 - 100 * (1 - math.exp(-20e-6 / 10e-3)), rel=0.02)
+
+
+def test_post_settle_fails_on_a_missing_or_garbled_file(tmp_path):
+    done = run_post("settle", tmp_path)
+    assert done.returncode == 1
+    assert "no such file" in done.stderr
+    settle_case(tmp_path)
+    (tmp_path / "settle_finals.txt").write_text("0.5 nan\n")
+    done = run_post("settle", tmp_path)
+    assert done.returncode == 1
+
+
+def recovery_case(folder):
+    """A recovery bench record whose FAST trips 0.2 ms after the light step and is held until 3 ms after it."""
+    (folder / "finals.txt").write_text("0.5 0.45\n")
+    (folder / "supply.txt").write_text("1.2\n")
+    time = np.linspace(0, 0.2, 200001)
+    np.savetxt(folder / "recovery_power.txt", np.column_stack([time, 0.5 + 0.2 * np.exp(-time / 5e-3)]))
+    np.savetxt(folder / "recovery_light.txt", np.column_stack([time, 0.45 + 0.2 * np.exp(-time / 5e-3)]))
+    np.savetxt(folder / "recovery_power_fast.txt", np.column_stack([time, logic_pulse(time, 0, 3.5e-3)]))
+    np.savetxt(folder / "recovery_light_fast.txt", np.column_stack([time, logic_pulse(time, 1.2e-3, 4e-3)]))
+    np.savetxt(folder / "recovery_light_detector.txt", np.column_stack([time, logic_pulse(time, 1.1e-3, 2.5e-3)]))
+
+
+def test_post_recovery_prints_fast_timing(tmp_path):
+    recovery_case(tmp_path)
+    done = run_post("recovery", tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert float(figures["fast_power_release_ms"]) == pytest.approx(3.5, abs=0.01)
+    assert float(figures["fast_light_trip_ms"]) == pytest.approx(0.2, abs=0.01)
+    assert float(figures["fast_light_release_ms"]) == pytest.approx(3.0, abs=0.01)
+    assert float(figures["fast_light_hold_ms"]) == pytest.approx(1.5, abs=0.01)
+
+
+def test_post_recovery_fails_without_the_detector_record(tmp_path):
+    recovery_case(tmp_path)
+    (tmp_path / "recovery_light_detector.txt").unlink()
+    done = run_post("recovery", tmp_path)
+    assert done.returncode == 1
+    assert "no such file" in done.stderr
 
 
 def test_post_rejects_an_unknown_bench(tmp_path):

@@ -71,3 +71,10 @@ C {lab_pin.sym} 1060 270 0 1 {name=l35 lab=mlrk_1}
 C {lab_pin.sym} 1020 300 0 0 {name=l36 lab=VBNF}
 C {lab_pin.sym} 1060 330 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 1060 300 0 1 {name=l38 lab=VSS}
+C {ipin.sym} -400 -220 0 0 {name=p10 lab=FAST}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MFKS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast mode bypass of MFK, minimum size so its charge on release is small} 1340 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 270 0 1 {name=l39 lab=VBN}
+C {lab_pin.sym} 1280 300 0 0 {name=l40 lab=FAST}
+C {lab_pin.sym} 1320 330 0 1 {name=l41 lab=VBNF}
+C {lab_pin.sym} 1320 300 0 1 {name=l42 lab=VSS}

@@ -17,6 +17,6 @@ IDARK in 0 100p
 IPH in 0 0 AC 1
 
 * input stage
-XINB vddb 0 vbn vbp in vcg vrd replica sense inbias
-XCG vddc 0 in vcg vrd vbn d dl dlr cgstage
+XINB vddb 0 vbn vbp in vcg vrd replica sense 0 inbias
+XCG vddc 0 in vcg vrd vbn d dl dlr 0 cgstage
 CDL dl 0 0.2p

@@ -11,7 +11,7 @@ XMB vbn vbn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 
 * Loop closed at DC by 1e9 H, open for AC through 1 F
 VCM inp 0 {cm} ac 1
-XO vdd 0 inp inn out vbn ota
+XO vdd 0 inp inn out vbn stage1 ota
 CL out 0 0.4p
 VSH outs out {shift}
 LB outs inn 1e9

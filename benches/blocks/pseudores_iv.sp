@@ -15,7 +15,10 @@ VB b 0 0.6
 VDL dl 0 0.6
 VDLR dlr 0 0.6
 VA a 0 0.6
-XP vdd 0 vbp a b dl dlr pseudores
+
+* Fast mode off, switched on for the second half
+VFAST fast 0 0
+XP vdd 0 vbp a b dl dlr fast pseudores
 
 .control
 * Take R from a 40 mV sweep through the operating point
@@ -35,5 +38,25 @@ let i_minus_pa = iswing[0]
 let i_plus_pa = iswing[2]
 echo "pseudores_iv: current into B at -0.2 V and +0.2 V (pA)"
 print i_minus_pa i_plus_pa
+
+* Switch the fast mode on
+alter VFAST dc = {vdd}
+dc VA 0.58 0.62 0.02
+let ibf = i(VB)
+let r_fast_mohm = 0.04 / (ibf[2] - ibf[0]) / 1e6
+let replica_fast_na = -i(VDL)
+let replica_fast_na = replica_fast_na[1] * 1e9
+echo "pseudores_iv: fast mode R at the operating point (MOhm), replica current (nA)"
+print r_fast_mohm replica_fast_na
+
+* Compare the two polarities in the fast mode
+dc VA 0.4 0.8 0.05
+let iswing = i(VB) * 1e9
+let i_fast_minus_na = iswing[0]
+let i_fast_plus_na = iswing[8]
+let i_fast_minus50_na = iswing[3]
+let i_fast_plus50_na = iswing[5]
+echo "pseudores_iv: fast mode current into B at -0.2, +0.2, -0.05 and +0.05 V (nA)"
+print i_fast_minus_na i_fast_plus_na i_fast_minus50_na i_fast_plus50_na
 .endc
 .end

@@ -6,4 +6,5 @@
 .include ../../build/cells/capfb.spice
 .include ../../build/cells/pseudores.spice
 .include ../../build/cells/buffer.spice
+.include ../../build/cells/settle.spice
 .include ../recovery.sp

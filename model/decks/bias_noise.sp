@@ -4,7 +4,7 @@
 * current-controlled source, with the bias core feeding the input bias.
 vdd vdd 0 dc {vdd} ac 1
 xbias vdd 0 vbn vbp bias_gm
-xinbias vdd 0 vbn vbp insink vcg vrd replica replica inbias
+xinbias vdd 0 vbn vbp insink vcg vrd replica replica 0 inbias
 vhold insink 0 {in_v}
 hsense sense 0 vhold 1
 cw_vbn vbn 0 20f

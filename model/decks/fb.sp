@@ -8,9 +8,9 @@ vfb fb 0 {dl_v} ac 1
 vao ao 0 {dl_v}
 vdl dl 0 {dl_v}
 vdlr dlr 0 {dl_v}
-xota vdd 0 dl fb out vbn ota
+xota vdd 0 dl fb out vbn stage1 ota
 cl out 0 0.5p
-xpseudo vdd 0 vbp ao fb dl dlr pseudores
+xpseudo vdd 0 vbp ao fb dl dlr 0 pseudores
 cw_fb fb 0 10f
 
 .options method=gear reltol=1e-4 gmin=1e-15 itl2=500

@@ -1,0 +1,32 @@
+* distia settle bench
+
+.include ../netlist/distia.spice
+.include photodiode.spice
+
+* Supply ramp from 0 V over 10 us, load and photodiode in the dark
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+xdut vdd 0 in out settle distia
+cload out 0 2p
+xdiode in 0 photodiode
+iph in 0 dc 0
+
+* SETTLE through 1 kOhm. It follows VDD up and is held high for T_SETTLE = 2 ms
+* after VDD is in range (10 us), then falls in 10 ns at 2.01 ms.
+vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0)
+rsettle settle_drive settle 1k
+
+* Allow 500 iterations a step in gmin and source stepping, as the other benches of the whole circuit.
+.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 itl2=500
+.control
+* Read the final level from the operating point with SETTLE low
+op
+let out_final = v(out)
+echo "$&out_final 2.01e-3" > settle_finals.txt
+
+* Power up from 0 V with SETTLE held. A 10 us step limit avoids the timestep
+* failures of rail to rail transients at ss_cold, and 100 ms bounds the run.
+tran 0.1u 100m 0 10u uic
+wrdata settle_out.txt v(out)
+wrdata settle_fast.txt v(xdut.fast)
+.endc
+.end
