@@ -30,8 +30,8 @@ C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=STAGE1}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=low_node}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MKL l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink near a quarter of the replica's normal current, trips when M6 turns off} 820 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MKL l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink at a quarter of the replica's normal 480 nA at tt, trips when M6 turns off} 820 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=low_node}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=VSS}
@@ -54,8 +54,8 @@ C {lab_pin.sym} 1580 -30 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=STAGE1}
 C {lab_pin.sym} 1580 30 0 1 {name=l27 lab=high_node}
 C {lab_pin.sym} 1580 0 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MKH l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink near four times the replica's normal current, trips when STAGE1 falls far} 1860 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MKH l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink at four times the replica's normal 480 nA at tt, trips when STAGE1 falls far} 1860 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 -30 0 1 {name=l29 lab=high_node}
 C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=VBN}
 C {lab_pin.sym} 1840 30 0 1 {name=l31 lab=VSS}
@@ -96,25 +96,25 @@ C {lab_pin.sym} 1320 190 0 1 {name=l53 lab=timer}
 C {lab_pin.sym} 1280 220 0 0 {name=l54 lab=high_trip}
 C {lab_pin.sym} 1320 250 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1320 220 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=MTC1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timer charge current, four long units from VBP, about 1 nA} 1600 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=MTC1 l=33u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timer charge current, four long units from VBP, about 0.8 nA} 1600 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 190 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 1540 220 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 1580 250 0 1 {name=l59 lab=timer_1}
 C {lab_pin.sym} 1580 220 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 220 0 0 {name=MTC2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 220 0 0 {name=MTC2 l=33u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 4, see MTC1} 1860 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 190 0 1 {name=l61 lab=timer_1}
 C {lab_pin.sym} 1800 220 0 0 {name=l62 lab=VBP}
 C {lab_pin.sym} 1840 250 0 1 {name=l63 lab=timer_2}
 C {lab_pin.sym} 1840 220 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MTC3 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MTC3 l=33u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 4, see MTC1} 40 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 410 0 1 {name=l65 lab=timer_2}
 C {lab_pin.sym} -20 440 0 0 {name=l66 lab=VBP}
 C {lab_pin.sym} 20 470 0 1 {name=l67 lab=timer_3}
 C {lab_pin.sym} 20 440 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MTC4 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MTC4 l=33u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 4, see MTC1} 300 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 410 0 1 {name=l69 lab=timer_3}
 C {lab_pin.sym} 240 440 0 0 {name=l70 lab=VBP}
