@@ -215,6 +215,17 @@ DL left a node between two devices that were both off, held only by the
 1e-15 S of gmin. The feed mirror's output now drives DL directly and is off
 with its diode while the copy's switch is open.
 
+Transients stop a few milliseconds after the fast mode starts
+-------------------------------------------------------------
+
+With the detector in the circuit the swing bench stops with a time step too
+small at the bias core's degeneration node after 11.7 ms at tt (3.7 ms at
+1.08 V), and the recovery bench's power-up after 3.5 ms. The settle bench,
+whose step is limited to 10 µs from a start at 0 V, finishes. The cause is not
+found yet. The first detector's high sink sat at 1.0 times the replica's
+480 nA instead of 4 times, so it could trip on the signal, and it was widened.
+The runs after that still stop, so read FAST and the timer in these runs next.
+
 Layout traps met
 ----------------
 
