@@ -17,12 +17,12 @@ rsettle settle_drive settle 1k
 * and the AC test source drives the gate through 1 F. The inductor must stay
 * open against FB's impedance, which is near 100 GOhm at 0.1 Hz at ss and 0 C.
 xbias vdd 0 vbn vbp bias_gm
-xinbias vdd 0 vbn vbp in vcg vrd replica sense fast inbias
-xcg vdd 0 in vcg vrd vbn d dl dlr fast cgstage
+xinbias vdd 0 vbn vbp in vcg vrd replica sense bypass inbias
+xcg vdd 0 in vcg vrd vbn d dl dlr cgstage
 xota vdd 0 dl inn ao vbn stage1 ota
 xcap vdd 0 ao fb capfb
-xpseudo vdd 0 vbp ao fb dl dlr fast pseudores
-xsettle vdd 0 vbn vbp settle stage1 fast settle
+xpseudo vdd 0 vbp ao fb dlr fast pseudores
+xsettle vdd 0 vbn vbp settle stage1 fast bypass settle
 xbuf vdd 0 ao out vbn buffer
 
 * Servo loop break, REPLICA to SENSE
@@ -49,6 +49,7 @@ cw_ao ao 0 8f
 cw_out out 0 10f
 cw_settle settle 0 5f
 cw_fast fast 0 20f
+cw_bypass bypass 0 10f
 cw_stage1 stage1 0 3f
 
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's

@@ -12,7 +12,7 @@ xbias vdd 0 vbn vbp bias_gm
 xinbias vdd 0 vbn vbp sink vcg vrd replica replica 0 inbias
 vsink in sink 0
 vvrd vrd vrd_cg 0
-xcg vdd 0 in vcg vrd_cg vbn d dl dlr 0 cgstage
+xcg vdd 0 in vcg vrd_cg vbn d dl dlr cgstage
 
 * Probe D with an AC current for its capacitance
 itest 0 d dc 0 ac 0

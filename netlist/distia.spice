@@ -1,7 +1,9 @@
 * distia top level
 
 * Photocurrent front end. IN is the photodiode cathode, OUT drives up to 2 pF.
-* SETTLE high holds the fast mode, as does the detector for 1 to 2 ms after the OTA leaves saturation.
+* SETTLE high bypasses the bias filters and holds the fast mode of the
+* pseudo-resistor. The detector holds the fast mode alone, for 1 to 2 ms after
+* the OTA leaves saturation, because a light step leaves the bias alone.
 * The leaf cells come from their xschem schematics. The capacitors named cw_*
 * are estimated wire loads of the undrawn floorplan and belong to this level
 * only, so the leaf netlists stay comparable with a layout.
@@ -10,18 +12,18 @@
 
 * Bias
 xbias VDD VSS VBN VBP bias_gm
-xinbias VDD VSS VBN VBP IN VCG VRD REPLICA REPLICA FAST inbias
+xinbias VDD VSS VBN VBP IN VCG VRD REPLICA REPLICA BYPASS inbias
 
 * Input stage
-xcg VDD VSS IN VCG VRD VBN D DL DLR FAST cgstage
+xcg VDD VSS IN VCG VRD VBN D DL DLR cgstage
 
 * Capacitive gain stage
 xota VDD VSS DL FB AO VBN STAGE1 ota
 xcap VDD VSS AO FB capfb
-xpseudo VDD VSS VBP AO FB DL DLR FAST pseudores
+xpseudo VDD VSS VBP AO FB DLR FAST pseudores
 
 * Fast mode: SETTLE input, saturation detector and hold timer
-xsettle VDD VSS VBN VBP SETTLE STAGE1 FAST settle
+xsettle VDD VSS VBN VBP SETTLE STAGE1 FAST BYPASS settle
 
 * Output buffer
 xbuf VDD VSS AO OUT VBN buffer
@@ -40,9 +42,10 @@ cw_fb FB VSS 10f
 cw_ao AO VSS 8f
 cw_out OUT VSS 10f
 
-* Fast mode wire loads: FAST runs to every switch, STAGE1 from the OTA to the detector
+* Fast mode wire loads: FAST runs to the stack, BYPASS to the filters, STAGE1 from the OTA to the detector
 cw_settle SETTLE VSS 5f
 cw_fast FAST VSS 20f
+cw_bypass BYPASS VSS 10f
 cw_stage1 STAGE1 VSS 3f
 
 .ends distia

@@ -34,25 +34,15 @@ C {lab_pin.sym} 540 0 0 1 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MLK1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {follower sink, bias units in series for 0.5 uA} 820 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=DL}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=VBNF}
+C {lab_pin.sym} 760 0 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=mlk_1}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MLK2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stack of 2, see MLK1} 1080 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=mlk_1}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=VBNF}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MFK l=60u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink gate filter pseudo-resistor, 60u long, its share of the 1 kHz noise at ff_hot fell from 12 to 8 % against 20u} 1340 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=VBN}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=VBN}
-C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=VBNF}
-C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CFK model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-T {2 pF, keeps bias line noise out of DL, VBNF on the bottom plate} 1600 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1560 -30 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} 1560 30 0 1 {name=l26 lab=VBNF}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 0 {name=MLSR l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MLS for the pseudo-resistor's divider, keeps its signal current off DL} 560 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 270 0 1 {name=l27 lab=VDD}
@@ -62,19 +52,12 @@ C {lab_pin.sym} 540 300 0 1 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 300 0 0 {name=MLRK1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MLK1, so DLR sits at DL} 820 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 270 0 1 {name=l31 lab=DLR}
-C {lab_pin.sym} 760 300 0 0 {name=l32 lab=VBNF}
+C {lab_pin.sym} 760 300 0 0 {name=l32 lab=VBN}
 C {lab_pin.sym} 800 330 0 1 {name=l33 lab=mlrk_1}
 C {lab_pin.sym} 800 300 0 1 {name=l34 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 300 0 0 {name=MLRK2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {copy of MLK2} 1080 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 270 0 1 {name=l35 lab=mlrk_1}
-C {lab_pin.sym} 1020 300 0 0 {name=l36 lab=VBNF}
+C {lab_pin.sym} 1020 300 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 1060 330 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 1060 300 0 1 {name=l38 lab=VSS}
-C {ipin.sym} -400 -220 0 0 {name=p10 lab=FAST}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MFKS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {fast mode bypass of MFK, minimum size so its charge on release is small} 1340 230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 270 0 1 {name=l39 lab=VBN}
-C {lab_pin.sym} 1280 300 0 0 {name=l40 lab=FAST}
-C {lab_pin.sym} 1320 330 0 1 {name=l41 lab=VBNF}
-C {lab_pin.sym} 1320 300 0 1 {name=l42 lab=VSS}

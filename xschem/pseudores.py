@@ -8,14 +8,11 @@ PITCH = 240
 
 # Divider taps and stack nodes, from AO's side to FB's side
 TAPS = ["A"] + [f"x{k}" for k in range(1, SECTIONS)] + ["DLR"]
-REFERENCES = ["A"] + [f"x{k}" for k in range(1, SECTIONS)] + ["DL"]
+REFERENCES = ["A"] + [f"x{k}" for k in range(1, SECTIONS)] + ["DLR"]
 NODES = ["A"] + [f"n{k}" for k in range(1, SECTIONS)] + ["B"]
 
-# Fast mode feed cascode, gate DL
-CASCODE = "l=1u w=0.9u ng=1"
-
 # Fast mode boost sink, gate nd
-BOOST = "l=24u w=48u ng=1"
+BOOST = "l=2u w=10u ng=1"
 
 PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
 NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
@@ -85,29 +82,18 @@ def main(path):
                 sheet.mos(PMOS, x, 800 + u * 200, f"M{half}{k}_{u + 1}", chain[u + 1], gate, chain[u], outer,
                           "l=4u w=0.3u ng=1", "stack unit, 1/100 of a replica, well on its pair's outer node")
 
-    # Boost sinks for the fast mode, one a replica, each behind a switch on FAST
+    # Boost sinks for the fast mode, one a replica, each behind a switch on FAST.
+    # The switch sits on the drain side, so an open switch leaves no floating node.
     for k in range(len(REFERENCES)):
         x = k * PITCH
-        sheet.mos(NMOS, x, 1600, f"MSB{k}", f"g{k}", "nd", f"f{k}", "VSS", BOOST,
-                  "fast mode sink, twice MND in W/L, 490 times MS at tt (pseudores_iv), long to match MSBC")
-        sheet.mos(NMOS, x, 1800, f"MSW{k}", f"f{k}", "FAST", "VSS", "VSS", "l=0.13u w=1u ng=1",
-                  "boost switch, on while FAST is high")
-
-    # Feed DL the boost current that its replica draws, so DL does not step on release.
-    # A copy of MSB4 sets it, because a PMOS from VBP does not track MSB4 in weak inversion.
-    x = len(REFERENCES) * PITCH
-    sheet.mos(NMOS, x, 1400, "MCAS", "pd", "DL", "pc", "VSS", CASCODE,
-              "cascode from DL, holds MSBC's drain at g4 within 10 mV, so the feed matches MSB4 within 0.3 % at tt")
-    sheet.mos(NMOS, x, 1600, "MSBC", "pc", "nd", "fn", "VSS", BOOST, "copy of MSB4, sets the feed into DL")
-    sheet.mos(NMOS, x, 1800, "MSWN", "fn", "FAST", "VSS", "VSS", "l=0.13u w=1u ng=1", "copy of MSW4")
-    sheet.mos(PMOS, x + PITCH, 1600, "MPD", "pd", "pd", "VDD", "VDD", "l=8u w=4u ng=1",
-              "feed mirror diode, long for matching")
-    sheet.mos(PMOS, x + 2 * PITCH, 1600, "MPM", "DL", "pd", "VDD", "VDD", "l=8u w=4u ng=1",
-              "feed mirror output, matches MPD, off with MPD while MSWN is open")
+        sheet.mos(NMOS, x, 1600, f"MSW{k}", f"g{k}", "FAST", f"f{k}", "VSS", "l=0.13u w=1u ng=1",
+                  "boost switch, on while FAST is high, small so its charge on release is small")
+        sheet.mos(NMOS, x, 1800, f"MSB{k}", f"f{k}", "nd", "VSS", "VSS", BOOST,
+                  "fast mode sink, 5 times MND in W/L, a small gate so nd and VBP stay still when FAST moves")
 
     # Add the ports
     ports = (("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VBP"), ("iopin", "A"), ("iopin", "B"),
-             ("ipin", "DL"), ("ipin", "DLR"), ("ipin", "FAST"))
+             ("ipin", "DLR"), ("ipin", "FAST"))
     for k, (kind, net) in enumerate(ports):
         sheet.lines.append(f"C {{{kind}.sym}} -400 {-300 + 20 * k} 0 0 {{name=p{k + 1} lab={net}}}")
 

@@ -12,6 +12,7 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=VBP}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=SETTLE}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=STAGE1}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=FAST}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=BYPASS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {SETTLE input inverter, no pull, logic size} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
@@ -96,37 +97,37 @@ C {lab_pin.sym} 1320 190 0 1 {name=l53 lab=timer}
 C {lab_pin.sym} 1280 220 0 0 {name=l54 lab=high_trip}
 C {lab_pin.sym} 1320 250 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1320 220 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=MTC1 l=33u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timer charge current, four long units from VBP, about 0.8 nA} 1600 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 220 0 0 {name=MTC1 l=108u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timer charge current, four long units from VBP, about 0.8 nA for a hold near 1.3 ms} 1600 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 190 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 1540 220 0 0 {name=l58 lab=VBP}
 C {lab_pin.sym} 1580 250 0 1 {name=l59 lab=timer_1}
 C {lab_pin.sym} 1580 220 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 220 0 0 {name=MTC2 l=33u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 220 0 0 {name=MTC2 l=108u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 4, see MTC1} 1860 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 190 0 1 {name=l61 lab=timer_1}
 C {lab_pin.sym} 1800 220 0 0 {name=l62 lab=VBP}
 C {lab_pin.sym} 1840 250 0 1 {name=l63 lab=timer_2}
 C {lab_pin.sym} 1840 220 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MTC3 l=33u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MTC3 l=108u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 4, see MTC1} 40 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 410 0 1 {name=l65 lab=timer_2}
 C {lab_pin.sym} -20 440 0 0 {name=l66 lab=VBP}
 C {lab_pin.sym} 20 470 0 1 {name=l67 lab=timer_3}
 C {lab_pin.sym} 20 440 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MTC4 l=33u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MTC4 l=108u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {stack of 4, see MTC1} 300 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 410 0 1 {name=l69 lab=timer_3}
 C {lab_pin.sym} 240 440 0 0 {name=l70 lab=VBP}
 C {lab_pin.sym} 280 470 0 1 {name=l71 lab=timer}
 C {lab_pin.sym} 280 440 0 1 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=MITP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timer inverter, long to limit the crowbar current of its slow input} 560 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=MITP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timer inverter, 0.5u to limit the crowbar current of its slow input} 560 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 410 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 500 440 0 0 {name=l74 lab=timer}
 C {lab_pin.sym} 540 470 0 1 {name=l75 lab=hold}
 C {lab_pin.sym} 540 440 0 1 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MITN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MITN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {timer inverter} 820 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 410 0 1 {name=l77 lab=hold}
 C {lab_pin.sym} 760 440 0 0 {name=l78 lab=timer}
@@ -144,31 +145,51 @@ C {lab_pin.sym} 1320 410 0 1 {name=l85 lab=hold_bar}
 C {lab_pin.sym} 1280 440 0 0 {name=l86 lab=hold}
 C {lab_pin.sym} 1320 470 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1320 440 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 440 0 0 {name=MFA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output NAND, FAST = SETTLE or hold, drives 12 switch gates} 1600 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 440 0 0 {name=MFA l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output NAND, FAST = SETTLE or hold, long so its edges take microseconds} 1600 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 410 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 1540 440 0 0 {name=l90 lab=settle_bar}
 C {lab_pin.sym} 1580 470 0 1 {name=l91 lab=FAST}
 C {lab_pin.sym} 1580 440 0 1 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 440 0 0 {name=MFB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 440 0 0 {name=MFB l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {output NAND} 1860 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 410 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 1800 440 0 0 {name=l94 lab=hold_bar}
 C {lab_pin.sym} 1840 470 0 1 {name=l95 lab=FAST}
 C {lab_pin.sym} 1840 440 0 1 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MFC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MFC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {output NAND} 40 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 630 0 1 {name=l97 lab=FAST}
 C {lab_pin.sym} -20 660 0 0 {name=l98 lab=settle_bar}
 C {lab_pin.sym} 20 690 0 1 {name=l99 lab=nand_1}
 C {lab_pin.sym} 20 660 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 660 0 0 {name=MFD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 660 0 0 {name=MFD l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {output NAND} 300 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 630 0 1 {name=l101 lab=nand_1}
 C {lab_pin.sym} 240 660 0 0 {name=l102 lab=hold_bar}
 C {lab_pin.sym} 280 690 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 280 660 0 1 {name=l104 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 520 880 0 0 {name=CT model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-T {timing capacitor, 2 pF, a MOS gate would leak nA, sets the hold near 1.5 ms with MTC1 to MTC4} 560 810 0 0 0.2 0.2 {}
+T {timing capacitor, 2 pF, a MOS gate would leak nA, sets the hold with MTC1 to MTC4} 560 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 850 0 1 {name=l105 lab=timer}
 C {lab_pin.sym} 520 910 0 1 {name=l106 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 880 0 0 {name=MBP l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {BYPASS follows SETTLE alone, long so its edges take microseconds} 820 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 850 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 760 880 0 0 {name=l108 lab=settle_bar}
+C {lab_pin.sym} 800 910 0 1 {name=l109 lab=BYPASS}
+C {lab_pin.sym} 800 880 0 1 {name=l110 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 880 0 0 {name=MBN l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {BYPASS inverter} 1080 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 850 0 1 {name=l111 lab=BYPASS}
+C {lab_pin.sym} 1020 880 0 0 {name=l112 lab=settle_bar}
+C {lab_pin.sym} 1060 910 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 1060 880 0 1 {name=l114 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1300 880 0 0 {name=CTH model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {150 fF slows the hold edge. Without it and CTB the transient stops with timestep too small as the hold ends.} 1340 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 850 0 1 {name=l115 lab=hold}
+C {lab_pin.sym} 1300 910 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1560 880 0 0 {name=CTB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {150 fF, see CTH} 1600 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1560 850 0 1 {name=l117 lab=hold_bar}
+C {lab_pin.sym} 1560 910 0 1 {name=l118 lab=VSS}

@@ -16,7 +16,7 @@ IAC in 0 dc 0 ac 1
 * Block under test, follower outputs loaded with their 5 fF of wiring. The OTA
 * and the pseudo-resistor's divider that follow load only the followers'
 * sources, which the row at D does not see.
-XCG vdd 0 in vcg vrd vbn d dl dlr 0 cgstage
+XCG vdd 0 in vcg vrd vbn d dl dlr cgstage
 CDL dl 0 5f
 CDLR dlr 0 5f
 

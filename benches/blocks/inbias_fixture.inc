@@ -18,5 +18,5 @@ IPH in 0 0 AC 1
 
 * input stage
 XINB vddb 0 vbn vbp in vcg vrd replica sense 0 inbias
-XCG vddc 0 in vcg vrd vbn d dl dlr 0 cgstage
+XCG vddc 0 in vcg vrd vbn d dl dlr cgstage
 CDL dl 0 0.2p

@@ -18,7 +18,7 @@ VA a 0 0.6
 
 * Fast mode off, switched on for the second half
 VFAST fast 0 0
-XP vdd 0 vbp a b dl dlr fast pseudores
+XP vdd 0 vbp a b dlr fast pseudores
 
 .control
 * Take R from a 40 mV sweep through the operating point

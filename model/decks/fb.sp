@@ -10,7 +10,7 @@ vdl dl 0 {dl_v}
 vdlr dlr 0 {dl_v}
 xota vdd 0 dl fb out vbn stage1 ota
 cl out 0 0.5p
-xpseudo vdd 0 vbp ao fb dl dlr 0 pseudores
+xpseudo vdd 0 vbp ao fb dlr 0 pseudores
 cw_fb fb 0 10f
 
 .options method=gear reltol=1e-4 gmin=1e-15 itl2=500

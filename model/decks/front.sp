@@ -9,10 +9,10 @@ xbias vdd 0 vbn vbp bias_gm
 xinbias vdd 0 vbn vbp insink vcg vrdline replica replica 0 inbias
 vib in insink 0
 vrdinject vrdline vrd dc 0 ac 0
-xcg vdd 0 in vcg vrd vbn d dl dlr 0 cgstage
+xcg vdd 0 in vcg vrd vbn d dl dlr cgstage
 xota vdd 0 dl fb ao vbn stage1 ota
 xcap vdd 0 ao fb capfb
-xpseudo vdd 0 vbp ao fb dl dlr 0 pseudores
+xpseudo vdd 0 vbp ao fb dlr 0 pseudores
 xbuf vdd 0 ao out vbn buffer
 cload out 0 2p
 

@@ -10,7 +10,7 @@ vcm inp 0 {dl_v} ac 1
 vdlr dlr 0 {dl_v}
 xota vdd 0 inp inn out vbn stage1 ota
 xcap vdd 0 out inn capfb
-xpseudo vdd 0 vbp out inn inp dlr 0 pseudores
+xpseudo vdd 0 vbp out inn dlr 0 pseudores
 xbuf vdd 0 out obuf vbn buffer
 cload obuf 0 2p
 lb out inn 1e9

@@ -11,7 +11,7 @@ vb b 0 {dl_v}
 vdl dl 0 {dl_v}
 vdlr dlr 0 {dl_v}
 va a 0 {dl_v}
-xpseudo vdd 0 vbp a b dl dlr 0 pseudores
+xpseudo vdd 0 vbp a b dlr 0 pseudores
 
 .options method=gear reltol=1e-5 gmin=1e-15 abstol=1e-16 itl2=500
 .control

@@ -10,7 +10,7 @@ vvcg vcg 0 {vcg_v}
 vvrd vrd 0 {vrd_v}
 vvbn vbn 0 {vbn_v}
 isink in 0 {i_bias}
-xcg vdd 0 in vcg vrd vbn d dl dlr 0 cgstage
+xcg vdd 0 in vcg vrd vbn d dl dlr cgstage
 iph in 0 dc 0 ac 1
 
 .options method=gear reltol=1e-4 gmin=1e-15 itl2=500
