@@ -3,7 +3,7 @@ import pya
 
 # Array plan, as in the schematic
 SIZE = 12
-FEEDBACK = ((5, 5), (6, 6))
+FEEDBACK = ((5, 5), (5, 6), (6, 5), (6, 6))
 GROUNDED = ((2, 4), (2, 7), (9, 4), (9, 7), (4, 2), (7, 2), (4, 9), (7, 9))
 
 # Geometry in um. A unit's MIM spans 0 to 12.9, its Metal5 plate -0.6 to 13.5
@@ -145,11 +145,11 @@ y = FB_EXIT_ROW * PITCH + UNIT + 0.6 + (PITCH - UNIT - 1.2) / 2
 box("Metal5", -TIE - TIE_WIDTH / 2, y - 0.2, PITCH + 3.5, y + 0.2)
 cell.shapes(layers["Metal5.text"]).insert(pya.DText("FB", -TIE, y))
 
-# Connect AO: both C1 plates, then west along row 6
+# Connect AO: the four C1 plates in a U, then west along row 6
 for row, col in FEEDBACK:
     place(plate_via, *centre(row, col))
 x, y = centre(6, 5)
-strap([centre(6, 6), (x, y), centre(5, 5)])
+strap([centre(5, 5), centre(5, 6), centre(6, 6), (x, y)])
 strap([(x, y), (-TIE - TIE_WIDTH / 2 + STRAP / 2, y)])
 cell.shapes(layers["TopMetal2.text"]).insert(pya.DText("AO", -TIE, y))
 
