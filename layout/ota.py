@@ -187,7 +187,7 @@ label("Metal2.text", "OUT", out_x, (out_pin[1] + NMOS_Y) / 2)
 
 # Place CC east of the NMOS row, its Metal5 plate 0.4 um below the X via's pad
 track = {net: TRACK_Y + i * TRACK_PITCH for i, net in enumerate(TRACKS)}
-CC_SIDE = 14.0
+CC_SIDE = 20.0
 cc = pcell("cmim", {"w": f"{CC_SIDE}u", "l": f"{CC_SIDE}u"})
 mim_left = n_right + 1.5 + 0.6
 mim_top = track["X"] - 0.31 - 0.4 - 0.6
@@ -232,6 +232,10 @@ for net, (x, y) in (("INP", inp), ("INN", inn)):
     label("Metal2.text", net, x, TRACK_Y - 0.2)
 vbn_x = min(x for net, x, y, r in terminals if net == "VBN")
 label("Metal2.text", "VBN", vbn_x, track["VBN"] - 0.3)
+
+# Label X as the STAGE1 port on its first rise from the NMOS row
+x_rise, x_rise_y = min((x, y) for net, x, y, r in terminals if net == "X" and r == "n")
+label("Metal2.text", "STAGE1", x_rise, (x_rise_y + track["X"]) / 2)
 
 # Write the layout
 output = globals().get("output", "ota.gds")

@@ -10,7 +10,7 @@ XMB vbn vbn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 
 * Loop closed at DC by 1e9 H, open for AC through 1 F, 0.5 pF load
 VCM inp 0 0.6 ac 1
-XO vdd 0 inp inn out vbn ota
+XO vdd 0 inp inn out vbn stage1 ota
 CL out 0 0.5p
 LB out inn 1e9
 CB inn 0 1
