@@ -13,6 +13,7 @@ C {ipin.sym} -400 -300 0 0 {name=p6 lab=VBN}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=D}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=DL}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=DLR}
+C {ipin.sym} -400 -220 0 0 {name=p10 lab=FAST}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {common gate, weak inversion, short for small drain cap, 1/16 of MCR to keep IN low} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=D}
@@ -71,3 +72,9 @@ C {lab_pin.sym} 1060 270 0 1 {name=l35 lab=mlrk_1}
 C {lab_pin.sym} 1020 300 0 0 {name=l36 lab=VBNF}
 C {lab_pin.sym} 1060 330 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 1060 300 0 1 {name=l38 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MFKS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast-mode bypass of MFK, minimum length, off it sits between two equal levels} 1340 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 270 0 1 {name=l39 lab=VBN}
+C {lab_pin.sym} 1280 300 0 0 {name=l40 lab=FAST}
+C {lab_pin.sym} 1320 330 0 1 {name=l41 lab=VBNF}
+C {lab_pin.sym} 1320 300 0 1 {name=l42 lab=VSS}

@@ -5,18 +5,19 @@
 VDD vdd 0 {vdd}
 VRD vrd 0 0.4
 VCG vcg 0 0.9
+VFAST fast 0 0
 IREF vdd vbn 1u
 XMB vbn vbn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 
-* Input: 80 nA sink, 1 pF and the AC test current, all drawn out of IN
-IB in 0 80n
+* Input: 45 nA sink, 1 pF and the AC test current, all drawn out of IN
+IB in 0 45n
 CIN in 0 1p
 IAC in 0 dc 0 ac 1
 
-* Block under test, follower outputs loaded with their 5 fF of wiring. The OTA
-* and the pseudo-resistor's divider that follow load only the followers'
-* sources, which the row at D does not see.
-XCG vdd 0 in vcg vrd vbn d dl dlr cgstage
+* Block under test, follower outputs loaded with their 5 fF of wiring, fast
+* mode off. The OTA and the pseudo-resistor's divider that follow load only
+* the followers' sources, which the row at D does not see.
+XCG vdd 0 in vcg vrd vbn d dl dlr fast cgstage
 CDL dl 0 5f
 CDLR dlr 0 5f
 
