@@ -8,8 +8,8 @@ VCG vcg 0 0.9
 IREF vdd vbn 1u
 XMB vbn vbn 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 
-* Input: 80 nA sink, 1 pF and the AC test current, all drawn out of IN
-IB in 0 80n
+* Input: 45 nA sink, 1 pF and the AC test current, all drawn out of IN
+IB in 0 45n
 CIN in 0 1p
 IAC in 0 dc 0 ac 1
 
