@@ -109,19 +109,24 @@ def recovery():
     measure.report(figures)
 
 
-# Length of the run in benches/settle.sp
+# Length of the run in benches/settle.sp, and the window over which the release step is read
 SETTLE_RUN = 0.1
+RELEASE_WINDOW = 50e-6
 
 
 def settle():
-    """Time from SETTLE falling until OUT stays within 5 mV of its level with SETTLE low, and OUT's move
-    from the fall to 20 us after it."""
+    """Time from SETTLE falling until OUT stays within 5 mV of its level with SETTLE low, the time at
+    which FAST falls, and how far OUT moves over the 50 us after it."""
     final, release = measure.read_numbers(folder() / "settle_finals.txt", 2)
+    supply = measure.read_numbers(folder() / "settle_supply.txt", 1)[0]
     table = measure.read_table(folder() / "settle_out.txt", 2)
     time, output = table[:, 0], table[:, 1]
+    fast = measure.read_table(folder() / "settle_fast.txt", 2)
+    fall = measure.last_fall(fast[:, 0], fast[:, 1], supply / 2, release)
     measure.report({
         "settle_ms": 1e3 * measure.settling_time(time, output, final, 5e-3, release, SETTLE_RUN),
-        "settle_step_mv": 1e3 * measure.step_at(time, output, release, 20e-6),
+        "fast_release_ms": 1e3 * (fall - release),
+        "settle_step_mv": 1e3 * measure.step_at(time, output, fall, RELEASE_WINDOW),
     })
 
 

@@ -15,18 +15,29 @@ iph in 0 dc 0
 vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0)
 rsettle settle_drive settle 1k
 
-* Allow 500 iterations a step in gmin and source stepping, as the other benches of the whole circuit.
-.options method=gear reltol=1e-4 gmin=1e-15 abstol=1e-14 chgtol=1e-16 itl2=500
+* Allow 500 iterations a step in gmin and source stepping, as the other benches
+* of the whole circuit. The tighter abstol of the transient is set after the
+* operating point, which does not converge with it.
+.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
 .control
 * Read the final level from the operating point with SETTLE low
 op
 let out_final = v(out)
+let fb_error = abs(v(xdut.fb) - v(xdut.dl))
+
+* Refuse an operating point that fell back to a transient one
+if fb_error > 0.05
+  echo "settle: the operating point failed, FB is $&fb_error V from DL"
+  quit 1
+end
 echo "$&out_final 2.01e-3" > settle_finals.txt
 
 * Power up from 0 V with SETTLE held. A 10 us step limit avoids the timestep
 * failures of rail to rail transients at ss_cold, and 100 ms bounds the run.
+option abstol=1e-14 chgtol=1e-16
 tran 0.1u 100m 0 10u uic
 wrdata settle_out.txt v(out)
 wrdata settle_fast.txt v(xdut.fast)
+echo "$&op1.v(vdd)" > settle_supply.txt
 .endc
 .end
