@@ -7,9 +7,9 @@ from draw import box, fail, gate_bar, label, open_cell, pcell, place, shapes, ti
 
 # Plan, top to bottom: Rd (MRD) in its own NWell tied to D, the D row
 # (M1, then the MLS/MLSR pair A B B A between dummies), the substrate tie,
-# a channel of Metal3 trunks (VDD, DLR, DL), the sink row (MLK/MLRK stacks,
-# the MFKS switch and MFK), a second tie and CFK. D stays in Metal1 above the
-# D row, and VBNF stays below the channel, so the two stay 4.8 um apart.
+# a channel of Metal3 trunks (VDD, DLR, DL), the sink row (MLK/MLRK stacks
+# with their gates on VBN) and a second tie. D stays in Metal1 above the D
+# row, and VBN stays below the channel, so the two stay 4.8 um apart.
 GAP = 1.0
 DUMMY_GAP = 0.3
 TIE_GAP = 1.0
@@ -22,10 +22,6 @@ TRACK_Y = -2.6
 TRACK_PITCH = 0.6
 TRACKS = ["VDD", "DLR", "DL"]
 SINK_Y = -5.4
-SINK_GAP = 2.0
-SWITCH_GAP = 1.0
-CAP_SIDE = 36.5
-CAP_GAP = 2.0
 TIE_LEFT = -1.5
 
 # Open the layout
@@ -135,15 +131,13 @@ for dummy in (dummy_left, dummy_right):
 # Wire the pair A B B A: MLS (DL) outside, MLSR (DLR) inside, drains on VDD
 track = {net: TRACK_Y - i * TRACK_PITCH for i, net in enumerate(TRACKS)}
 
-# Place the sink row: MLK2 MLK1 | MLRK1 MLRK2 as one four-finger device, MFKS, then MFK
+# Place the sink row: MLK2 MLK1 | MLRK1 MLRK2 as one four-finger device
 print("cgstage.py: placing the sink row")
 sink = Mos("MLK/MLRK", "nmos", 4, 4, 4, 0.0, SINK_Y - 1.0)
-mfks = Mos("MFKS", "nmos", 0.3, 0.13, 1, sink.right + SINK_GAP, sink.bottom)
-mfk = Mos("MFK", "nmos", 0.15, 60, 1, mfks.right + SWITCH_GAP, SINK_Y - 0.3)
 
 # Tie the substrate under the sink row
 sink_tie_top = sink.bottom - 0.8
-sink_tie = pcell("ptap1", {"w": f"{mfk.right - TIE_LEFT:.2f}u", "l": "0.78u"})
+sink_tie = pcell("ptap1", {"w": f"{sink.right - TIE_LEFT:.2f}u", "l": "0.78u"})
 place(sink_tie, TIE_LEFT, sink_tie_top - 0.78)
 sink_rail = sink_tie_top - 0.39
 
@@ -154,57 +148,12 @@ box("Metal1", TIE_LEFT + 0.16, d_row_rail, TIE_LEFT + 0.66, sink_rail)
 stripes_to(pair, ["DL", "VDD", "DLR", "VDD", "DL"], "down")
 stripes_to(sink, ["DL", None, "VSS", None, "DLR"], "up")
 
-# Wire the sink gates (VBNF) above the sink row
-print("cgstage.py: wiring VBNF and VBN")
-vbnf_y = gate_bar(sink, [0, 1, 2, 3], 1)
-if vbnf_y + 0.7 > track["DL"] - 0.36:
-    fail("the VBNF bar runs into the DL trunk")
-
-# Join the sources of MFKS and MFK (VBNF, west stripes) to the sink gate bar
-west, east = mfk.stripes
-switch_west, switch_east = mfks.stripes
-box("Metal1", west - 0.08, mfk.bottom, west + 0.08, vbnf_y + 0.15)
-box("Metal1", switch_west - 0.08, mfks.bottom, switch_west + 0.08, vbnf_y + 0.15)
-box("Metal1", sink.gates[-1][0], vbnf_y - 0.15, west + 0.08, vbnf_y + 0.15)
-
-# Contact MFK's gate near its drain and join it to the drain (VBN)
-vbn_x = mfk.gates[0][2] - 0.32 - 0.05
-box("GatPoly", vbn_x - 0.32, mfk.top, vbn_x + 0.32, vbnf_y)
-via("GatPoly", "Metal1", vbn_x, vbnf_y, columns=2, rows=2)
-box("Metal1", east - 0.08, mfk.bottom, east + 0.08, vbnf_y + 0.15)
-box("Metal1", vbn_x, vbnf_y - 0.15, east + 0.08, vbnf_y + 0.15)
-label("Metal1.text", "VBN", east, vbnf_y)
-
-# Bring VBN back along MFK, whose gate is VBN too, to the drain of MFKS under the VBNF bar
-vbn_y = mfks.top + 0.35
-box("Metal1", switch_east - 0.08, mfks.bottom, switch_east + 0.08, vbn_y + 0.15)
-via("Metal1", "Metal2", switch_east, vbn_y)
-via("Metal1", "Metal2", east, vbn_y)
-box("Metal2", switch_east - 0.1, vbn_y - 0.1, east + 0.1, vbn_y + 0.1)
-
-# Contact the gate of MFKS (FAST) below the row, the pad grown west for M1.d
-fast_y = gate_bar(mfks, [0], -1)
-fast_x = mfks.gates[0][0]
-box("Metal1", fast_x - 0.6, fast_y - 0.15, fast_x + 0.13, fast_y + 0.15)
-label("Metal1.text", "FAST", fast_x - 0.3, fast_y)
-
-# Place CFK under the sink row, top plate VSS and bottom plate VBNF
-print("cgstage.py: placing CFK")
-cap = pcell("cmim", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"})
-cap_top = sink_tie_top - 0.78 - CAP_GAP - 0.6
-place(cap, 0.6, cap_top - CAP_SIDE)
-
-# Reach the bottom plate (VBNF) with a Metal5 tongue from the gap east of the sinks
-vbnf_x = sink.right + SINK_GAP / 2
-via("Metal1", "Metal5", vbnf_x, vbnf_y, columns=2, rows=2)
-box("Metal5", vbnf_x - 0.5, vbnf_y + 0.3, vbnf_x + 0.5, cap_top)
-
-# Reach the top plate (VSS) with a TopMetal1 tongue from the sink tie
-vss_x = sink.stripes[2]
-via("Metal1", "TopMetal1", vss_x, sink_rail, columns=2, rows=2)
-box("TopMetal1", vss_x - 0.82, sink_rail + 0.82, vss_x + 0.82, cap_top - 0.6)
-if abs(vss_x - vbnf_x) < 3.0:
-    fail("the VSS and VBNF tongues are too close")
+# Wire the sink gates (VBN) above the sink row
+print("cgstage.py: wiring VBN")
+vbn_y = gate_bar(sink, [0, 1, 2, 3], 1)
+if vbn_y + 0.7 > track["DL"] - 0.36:
+    fail("the VBN bar runs into the DL trunk")
+label("Metal1.text", "VBN", (sink.gates[1][0] + sink.gates[2][0]) / 2, vbn_y)
 
 # Run each terminal to its trunk
 print("cgstage.py: routing the channel")
