@@ -22,7 +22,7 @@ xcg vdd 0 in vcg vrd vbn d dl dlr cgstage
 xota vdd 0 dl inn ao vbn stage1 ota
 xcap vdd 0 ao fb capfb
 xpseudo vdd 0 vbp ao fb dlr fast pseudores
-xsettle vdd 0 vbn vbp settle stage1 fast bypass settle
+xsettle vdd 0 settle fast bypass settle
 xbuf vdd 0 ao out vbn buffer
 
 * Servo loop break, REPLICA to SENSE

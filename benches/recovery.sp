@@ -3,8 +3,16 @@
 .include ../netlist/distia.spice
 .include photodiode.spice
 
-* Supply ramp from 0 V over 10 us, load and photodiode
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+* Supply ramp from 0 V over 10 us, then points every microsecond to 60 us.
+* Each point cuts the time step while the bias core starts. With the ramp's
+* two points alone the transient stops with timestep too small at the core's
+* degeneration node.
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd}
++ 11u {vdd} 12u {vdd} 13u {vdd} 14u {vdd} 15u {vdd} 16u {vdd} 17u {vdd} 18u {vdd} 19u {vdd} 20u {vdd}
++ 21u {vdd} 22u {vdd} 23u {vdd} 24u {vdd} 25u {vdd} 26u {vdd} 27u {vdd} 28u {vdd} 29u {vdd} 30u {vdd}
++ 31u {vdd} 32u {vdd} 33u {vdd} 34u {vdd} 35u {vdd} 36u {vdd} 37u {vdd} 38u {vdd} 39u {vdd} 40u {vdd}
++ 41u {vdd} 42u {vdd} 43u {vdd} 44u {vdd} 45u {vdd} 46u {vdd} 47u {vdd} 48u {vdd} 49u {vdd} 50u {vdd}
++ 51u {vdd} 52u {vdd} 53u {vdd} 54u {vdd} 55u {vdd} 56u {vdd} 57u {vdd} 58u {vdd} 59u {vdd} 60u {vdd})
 xdut vdd 0 in out settle distia
 
 * SETTLE through 1 kOhm. The power-up follows VDD up and holds it for T_SETTLE =
@@ -31,16 +39,17 @@ if error_dark > 0.05
   echo "recovery: the operating point in the dark failed, FB is $&error_dark V from DL"
   quit 1
 end
-alter @iph[dc] = 10e-9
-op
-let out_light = v(out)
-let error_light = abs(v(xdut.fb) - v(xdut.dl))
+
+* Sweep the light up to 10 nA from the dark operating point, because a fresh
+* operating point with light does not converge
+dc iph 0 10n 1n
+let out_light = v(out)[10]
+let error_light = abs(v(xdut.fb)[10] - v(xdut.dl)[10])
 if error_light > 0.05
-  echo "recovery: the operating point with light failed, FB is $&error_light V from DL"
+  echo "recovery: the sweep to 10 nA of light failed, FB is $&error_light V from DL"
   quit 1
 end
-alter @iph[dc] = 0
-echo "$&op1.out_dark $&op2.out_light" > finals.txt
+echo "$&op1.out_dark $&dc1.out_light" > finals.txt
 echo "$&op1.v(vdd)" > supply.txt
 
 * Power up from 0 V with SETTLE held. The slowest pole, the pseudo-resistor
@@ -58,7 +67,7 @@ alter @vsettle[pwl] = [ 0 0 1 0 ]
 tran 10u 200m 0 10u
 wrdata recovery_light.txt v(out)
 wrdata recovery_light_fast.txt v(xdut.fast)
-let detector = v(xdut.xsettle.low_trip) + v(xdut.xsettle.high_trip)
+let detector = v(vdd) - v(xdut.xsettle.low_node) + v(xdut.xsettle.high_node)
 wrdata recovery_light_detector.txt detector
 .endc
 .end

@@ -1,9 +1,8 @@
 * distia top level
 
 * Photocurrent front end. IN is the photodiode cathode, OUT drives up to 2 pF.
-* SETTLE high bypasses the bias filters and holds the fast mode of the
-* pseudo-resistor. The detector holds the fast mode alone, for 1 to 2 ms after
-* the OTA leaves saturation, because a light step leaves the bias alone.
+* SETTLE high bypasses the bias filters, boosts the servo and puts the
+* pseudo-resistor in its fast mode.
 * The leaf cells come from their xschem schematics. The capacitors named cw_*
 * are estimated wire loads of the undrawn floorplan and belong to this level
 * only, so the leaf netlists stay comparable with a layout.
@@ -23,7 +22,7 @@ xcap VDD VSS AO FB capfb
 xpseudo VDD VSS VBP AO FB DLR FAST pseudores
 
 * Fast mode: SETTLE input, saturation detector and hold timer
-xsettle VDD VSS VBN VBP SETTLE STAGE1 FAST BYPASS settle
+xsettle VDD VSS SETTLE FAST BYPASS settle
 
 * Output buffer
 xbuf VDD VSS AO OUT VBN buffer

@@ -403,22 +403,36 @@ def test_step_at_in_both_directions():
         measure.step_at(time, time, 0.99e-3, 20e-6)
 
 
-def settle_case(folder, release=2.01e-3, final=0.5, tau=10e-3, step=0.015):
-    """A settle bench record: OUT jumps by `step` at the release, then decays to `final` with `tau`."""
+def settle_case(folder, release=2.01e-3, fall=5.01e-3, final=0.5, tau=10e-3, step=0.015):
+    """A settle bench record: SETTLE falls at `release`, FAST at `fall`, where OUT jumps by `step` and
+    then decays to `final` with `tau`."""
     (folder / "settle_finals.txt").write_text(f"{final} {release}\n")
+    (folder / "settle_supply.txt").write_text("1.2\n")
     time = np.linspace(0, 0.1, 100001)
-    after = final + 0.1 * np.exp(-(time - release) / tau)
-    signal = np.where(time <= release + 1e-6, final + 0.1 - step, after)
+    after = final + 0.1 * np.exp(-(time - fall) / tau)
+    signal = np.where(time <= fall, final + 0.1 - step, after)
     np.savetxt(folder / "settle_out.txt", np.column_stack([time, signal]))
+    np.savetxt(folder / "settle_fast.txt", np.column_stack([time, logic_pulse(time, 0.0, fall - 0.5e-6)]))
+
+
+def settle_figures(tmp_path, **case):
+    settle_case(tmp_path, **case)
+    done = run_post("settle", tmp_path)
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.split("\n") if " = " in line)}
 
 
 def test_post_settle_prints_its_figures(tmp_path):
-    settle_case(tmp_path)
-    done = run_post("settle", tmp_path)
-    assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
-    assert float(figures["settle_ms"]) == pytest.approx(10 * math.log(0.1 / 5e-3), rel=0.01)
-    assert float(figures["settle_step_mv"]) == pytest.approx(15 - 100 * (1 - math.exp(-20e-6 / 10e-3)), rel=0.02)
+    figures = settle_figures(tmp_path)
+    assert figures["settle_ms"] == pytest.approx(3.0 + 10 * math.log(0.1 / 5e-3), rel=0.01)
+    assert figures["fast_release_ms"] == pytest.approx(3.0, rel=0.01)
+    assert figures["settle_step_mv"] == pytest.approx(15 - 100 * (1 - math.exp(-50e-6 / 10e-3)), rel=0.02)
+
+
+def test_post_settle_reads_the_step_at_fast_and_not_at_settle(tmp_path):
+    figures = settle_figures(tmp_path, fall=2.5e-3, step=-0.03)
+    assert figures["fast_release_ms"] == pytest.approx(0.49, rel=0.01)
+    assert figures["settle_step_mv"] == pytest.approx(30 + 100 * (1 - math.exp(-50e-6 / 10e-3)), rel=0.02)
 
 
 def test_post_settle_fails_on_a_missing_or_garbled_file(tmp_path):
@@ -427,6 +441,10 @@ def test_post_settle_fails_on_a_missing_or_garbled_file(tmp_path):
     assert "no such file" in done.stderr
     settle_case(tmp_path)
     (tmp_path / "settle_finals.txt").write_text("0.5 nan\n")
+    done = run_post("settle", tmp_path)
+    assert done.returncode == 1
+    settle_case(tmp_path)
+    (tmp_path / "settle_fast.txt").unlink()
     done = run_post("settle", tmp_path)
     assert done.returncode == 1
 

@@ -420,3 +420,27 @@ C {lab_pin.sym} 800 1950 0 1 {name=lf13 lab=VCGR}
 C {lab_pin.sym} 760 1980 0 0 {name=lf14 lab=BYPASS}
 C {lab_pin.sym} 800 2010 0 1 {name=lf15 lab=VCGRG}
 C {lab_pin.sym} 800 1980 0 1 {name=lf16 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1980 0 0 {name=MBIP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {BYPASS inverter for the tail switch} 1340 1910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 1950 0 1 {name=lb1 lab=VDD}
+C {lab_pin.sym} 1280 1980 0 0 {name=lb2 lab=BYPASS}
+C {lab_pin.sym} 1320 2010 0 1 {name=lb3 lab=bypass_bar}
+C {lab_pin.sym} 1320 1980 0 1 {name=lb4 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1980 0 0 {name=MBIN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {BYPASS inverter} 1600 1910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 1950 0 1 {name=lb5 lab=bypass_bar}
+C {lab_pin.sym} 1540 1980 0 0 {name=lb6 lab=BYPASS}
+C {lab_pin.sym} 1580 2010 0 1 {name=lb7 lab=VSS}
+C {lab_pin.sym} 1580 1980 0 1 {name=lb8 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1980 0 0 {name=MTB l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {servo tail boost, about 0.3 uA, slews CVRD in a few hundred microseconds while SETTLE is high} 1860 1910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1840 1950 0 1 {name=lb9 lab=VDD}
+C {lab_pin.sym} 1800 1980 0 0 {name=lb10 lab=VBP}
+C {lab_pin.sym} 1840 2010 0 1 {name=lb11 lab=tail_boost}
+C {lab_pin.sym} 1840 1980 0 1 {name=lb12 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MTS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail boost switch, on while BYPASS is high} 40 2130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2170 0 1 {name=lb13 lab=tail_boost}
+C {lab_pin.sym} -20 2200 0 0 {name=lb14 lab=bypass_bar}
+C {lab_pin.sym} 20 2230 0 1 {name=lb15 lab=TAIL}
+C {lab_pin.sym} 20 2200 0 1 {name=lb16 lab=VDD}
