@@ -288,21 +288,6 @@ def crossings(time, signal, level, rising):
     return times
 
 
-def trip_and_release(time, signal, level, start):
-    """The first rise of a logic signal through `level` after `start`, and its last fall after that rise.
-
-    A signal that never rises after `start`, or is still high at the end of
-    the record, has no release and fails.
-    """
-    rises = [moment for moment in crossings(time, signal, level, True) if moment >= start]
-    if not rises:
-        raise MeasureError(f"the signal never rises through {level:g} after {start:g} s")
-    if signal[-1] > level:
-        raise MeasureError("the signal is still high at the end of the record")
-    falls = [moment for moment in crossings(time, signal, level, False) if moment > rises[0]]
-    return rises[0], falls[-1]
-
-
 def last_fall(time, signal, level, start):
     """The last fall of a logic signal through `level` after `start`, or `start` when it is low throughout."""
     if signal[-1] > level:

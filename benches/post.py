@@ -85,7 +85,7 @@ LIGHT_STEP = 1e-3
 
 def recovery():
     """Time from power-up and from a 0 to 10 nA light step until OUT stays within 5 mV of its level,
-    and the times at which FAST rises and falls."""
+    and the time at which FAST falls after power-up."""
     finals = measure.read_numbers(folder() / "finals.txt", 2)
     supply = measure.read_numbers(folder() / "supply.txt", 1)[0]
     figures = {}
@@ -97,15 +97,6 @@ def recovery():
     # Time FAST after power-up, from the start
     fast = measure.read_table(folder() / "recovery_power_fast.txt", 2)
     figures["fast_power_release_ms"] = 1e3 * measure.last_fall(fast[:, 0], fast[:, 1], supply / 2, 0.0)
-
-    # Time FAST and the detector after the light step, from the step
-    fast = measure.read_table(folder() / "recovery_light_fast.txt", 2)
-    trip, release = measure.trip_and_release(fast[:, 0], fast[:, 1], supply / 2, LIGHT_STEP)
-    detector = measure.read_table(folder() / "recovery_light_detector.txt", 2)
-    clear = measure.last_fall(detector[:, 0], detector[:, 1], supply / 2, LIGHT_STEP)
-    figures["fast_light_trip_ms"] = 1e3 * (trip - LIGHT_STEP)
-    figures["fast_light_release_ms"] = 1e3 * (release - LIGHT_STEP)
-    figures["fast_light_hold_ms"] = 1e3 * (release - clear)
     measure.report(figures)
 
 

@@ -66,8 +66,5 @@ alter @iph[pulse] = [ 0 10n 1m 2u 2u 1 2 ]
 alter @vsettle[pwl] = [ 0 0 1 0 ]
 tran 10u 200m 0 10u
 wrdata recovery_light.txt v(out)
-wrdata recovery_light_fast.txt v(xdut.fast)
-let detector = v(vdd) - v(xdut.xsettle.low_node) + v(xdut.xsettle.high_node)
-wrdata recovery_light_detector.txt detector
 .endc
 .end

@@ -365,27 +365,10 @@ def test_crossings_of_a_pulse_in_both_directions():
     assert measure.crossings(time, signal, 0.6, False) == [pytest.approx(5e-3 + 0.5e-6, abs=1e-8)]
 
 
-def test_trip_and_release_takes_the_first_rise_and_the_last_fall():
+def test_last_fall_refuses_a_signal_still_high_at_the_end():
     time = np.linspace(0, 10e-3, 10001)
-    signal = logic_pulse(time, 2e-3, 3e-3) + logic_pulse(time, 4e-3, 6e-3)
-    trip, release = measure.trip_and_release(time, signal, 0.6, 1e-3)
-    assert trip == pytest.approx(2e-3, abs=2e-6)
-    assert release == pytest.approx(6e-3, abs=2e-6)
-
-
-def test_trip_and_release_ignores_a_pulse_before_the_start():
-    time = np.linspace(0, 10e-3, 10001)
-    signal = logic_pulse(time, 0.2e-3, 0.5e-3) + logic_pulse(time, 2e-3, 3.5e-3)
-    trip, release = measure.trip_and_release(time, signal, 0.6, 1e-3)
-    assert (trip, release) == (pytest.approx(2e-3, abs=2e-6), pytest.approx(3.5e-3, abs=2e-6))
-
-
-def test_trip_and_release_refuse_a_signal_that_never_rises_or_stays_high():
-    time = np.linspace(0, 10e-3, 10001)
-    with pytest.raises(measure.MeasureError, match="never rises"):
-        measure.trip_and_release(time, np.zeros_like(time), 0.6, 1e-3)
     with pytest.raises(measure.MeasureError, match="still high"):
-        measure.trip_and_release(time, logic_pulse(time, 2e-3, 20e-3), 0.6, 1e-3)
+        measure.last_fall(time, logic_pulse(time, 2e-3, 20e-3), 0.6, 1e-3)
 
 
 def test_last_fall_of_a_signal_low_throughout_is_the_start():
@@ -450,31 +433,28 @@ def test_post_settle_fails_on_a_missing_or_garbled_file(tmp_path):
 
 
 def recovery_case(folder):
-    """A recovery bench record whose FAST trips 0.2 ms after the light step and is held until 3 ms after it."""
+    """A recovery bench record whose FAST falls 3.5 ms after power-up."""
     (folder / "finals.txt").write_text("0.5 0.45\n")
     (folder / "supply.txt").write_text("1.2\n")
     time = np.linspace(0, 0.2, 200001)
     np.savetxt(folder / "recovery_power.txt", np.column_stack([time, 0.5 + 0.2 * np.exp(-time / 5e-3)]))
-    np.savetxt(folder / "recovery_light.txt", np.column_stack([time, 0.45 + 0.2 * np.exp(-time / 5e-3)]))
+    np.savetxt(folder / "recovery_light.txt", np.column_stack([time, 0.45 + 0.2 * np.exp(-(time - 1e-3) / 10e-3)]))
     np.savetxt(folder / "recovery_power_fast.txt", np.column_stack([time, logic_pulse(time, 0, 3.5e-3)]))
-    np.savetxt(folder / "recovery_light_fast.txt", np.column_stack([time, logic_pulse(time, 1.2e-3, 4e-3)]))
-    np.savetxt(folder / "recovery_light_detector.txt", np.column_stack([time, logic_pulse(time, 1.1e-3, 2.5e-3)]))
 
 
-def test_post_recovery_prints_fast_timing(tmp_path):
+def test_post_recovery_prints_settling_and_fast_timing(tmp_path):
     recovery_case(tmp_path)
     done = run_post("recovery", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert float(figures["power_ms"]) == pytest.approx(5 * math.log(0.2 / 5e-3), rel=0.01)
+    assert float(figures["light_ms"]) == pytest.approx(10 * math.log(0.2 / 5e-3), rel=0.01)
     assert float(figures["fast_power_release_ms"]) == pytest.approx(3.5, abs=0.01)
-    assert float(figures["fast_light_trip_ms"]) == pytest.approx(0.2, abs=0.01)
-    assert float(figures["fast_light_release_ms"]) == pytest.approx(3.0, abs=0.01)
-    assert float(figures["fast_light_hold_ms"]) == pytest.approx(1.5, abs=0.01)
 
 
-def test_post_recovery_fails_without_the_detector_record(tmp_path):
+def test_post_recovery_fails_without_the_fast_record(tmp_path):
     recovery_case(tmp_path)
-    (tmp_path / "recovery_light_detector.txt").unlink()
+    (tmp_path / "recovery_power_fast.txt").unlink()
     done = run_post("recovery", tmp_path)
     assert done.returncode == 1
     assert "no such file" in done.stderr
