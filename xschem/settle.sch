@@ -22,25 +22,25 @@ C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=settle_bar}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=SETTLE}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MBP l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {BYPASS follows SETTLE, long so its edges take microseconds} 560 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {BYPASS follows SETTLE, minimum length, a long driver here stops the operating point at ss_cold} 560 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=settle_bar}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=BYPASS}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MBN l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {BYPASS inverter} 820 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=BYPASS}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=settle_bar}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MFP l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {FAST follows SETTLE, long so its edges take microseconds} 1080 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {FAST follows SETTLE, minimum length as MBP} 1080 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=settle_bar}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=FAST}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MFN l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MFN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {FAST inverter} 1340 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=FAST}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=settle_bar}
