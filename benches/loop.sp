@@ -54,10 +54,11 @@ cw_stage1 stage1 0 3f
 
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
-* Allow 500 iterations a step in gmin and source stepping. With the default 50,
+* Allow 500 iterations for the first operating point and for each step of
+* gmin and source stepping. With the defaults of 100 and 50,
 * the operating point failed at ss_cold in most mismatch samples and fell back
 * to a short transient that leaves the OTA railed.
-.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Read the DC current into the OTA's FB input
 op
@@ -65,12 +66,16 @@ let fb_leak_pa = abs(i(vleak)) * 1e12
 let ao_fb_mv = (v(ao) - v(fb)) * 1e3
 print fb_leak_pa ao_fb_mv
 
-* Break the OTA loop
+* Break the OTA loop. Each analysis starts from a reset circuit, because an
+* operating point solved from the previous one failed at ss_cold where a fresh
+* one converges.
+reset
 ac dec 40 0.1 100meg
 let loop_ota = -v(fb) / v(inn)
 wrdata loop_ota.txt loop_ota
 
 * Break the servo loop
+reset
 alter @vota[acmag] = 0
 alter @vservo[acmag] = 1
 ac dec 40 1e-4 100meg
@@ -78,13 +83,17 @@ let loop_servo = -v(replica) / v(sense)
 wrdata loop_servo.txt loop_servo
 
 * Hold SETTLE high and break the OTA loop again
-alter @vservo[acmag] = 0
-alter @vota[acmag] = 1
+reset
 alter @vsettle[dc] = $&op1.v(vdd)
 alter @vsettle[pulse] = [ $&op1.v(vdd) $&op1.v(vdd) 0 10n 10n 1 2 ]
 ac dec 40 0.1 100meg
 let loop_ota_settle = -v(fb) / v(inn)
 wrdata loop_ota_settle.txt loop_ota_settle
+
+* Check that FAST is high with SETTLE high
+reset
+alter @vsettle[dc] = $&op1.v(vdd)
+alter @vsettle[pulse] = [ $&op1.v(vdd) $&op1.v(vdd) 0 10n 10n 1 2 ]
 op
 let fast_v = v(fast)
 print fast_v

@@ -18,10 +18,11 @@ iph in 0 dc 1e-9 ac 1 sin(1e-9 1e-9 1e3)
 
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
-* Allow 500 iterations a step in gmin and source stepping. With the default 50,
+* Allow 500 iterations for the first operating point and for each step of
+* gmin and source stepping. With the defaults of 100 and 50,
 * the operating point failed at ss_cold in most mismatch samples and fell back
 * to a short transient that leaves the OTA railed.
-.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Size the sine for 320 mV peak-to-peak at OUT from the 1 kHz gain
 ac lin 1 1e3 1e3
@@ -42,9 +43,6 @@ meas tran ao_mean avg v(xdut.ao) from=81m to=86m
 let ao_shift_mv = (ao_mean - op1.ao_op) * 1e3
 print ao_shift_mv
 
-* Read FAST's highest level, which stays low while the detector holds off
-meas tran fast_max_v max v(xdut.fast) from=0 to=86m
-print fast_max_v
 linearize v(out)
 wrdata swing.txt v(out)
 .endc

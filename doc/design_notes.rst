@@ -25,7 +25,7 @@ conductance at ss_cold is below 1e-12 S (``pseudores_iv.sp``). Newton
 iterations on FB did not converge.
 
 FB now takes the bottom plates of every unit in ``capfb``, and the filter
-capacitors on VBN, VBP, VCG, SINKG and VBNF have their high-impedance node on
+capacitors on VBN, VBP, VCG, SINKG and VBNF (since removed) have their high-impedance node on
 the bottom plate too. The benches also set gmin to 1e-15, because the default
 1 pS per junction is comparable with the pseudo-resistor's conductance at
 ss_cold. After both changes ``distia_op.sp`` converges at all eleven corners
@@ -189,42 +189,93 @@ The same divider costs loop gain: the stage from DL to AO gives 47.0 against
 the ratio's 50 at tt (a copy of the model's whole-circuit deck that printed
 V(AO)/V(DL)).
 
-Fast mode feed into DL missed by 50 %
-------------------------------------
+Loop margin fell to 55° at a ratio of 25
+----------------------------------------
 
-In the fast mode the pseudo-resistor's replica at DL draws its boost current
-from DL, and DL is the OTA's + input. When SETTLE falls that current stops in
-nanoseconds, DL moves by the follower's change in V_GS, and the stack, now
-high again, lets AO move by 1 + C2/C1 times as much. A change of 1 nA at DL
-moves AO by about 3.4 mV at tt. The first feed, a PMOS from VBP sized at five
-times MPREF, supplied 282 nA against the 1.04 µA that the boost sink drew,
-because the sink runs in weak inversion at 0.12 V of gate and its current
-does not follow its W/L. A copy of the boost sink from nd into a PMOS mirror
-then fed 17 % too much, because the copy's drain sat at 0.76 V and the sink's
-at 0.30 V. A cascode gated by DL now holds the copy's drain within 10 mV of
-the sink's, and the replica at DL draws 1.76 nA in the fast mode against
-1.47 nA in the normal mode (``benches/blocks/pseudores_iv.sp`` at tt). The
-figure is systematic only. Mismatch of the feed mirror is not yet simulated.
+With C1 at four units and a ratio of 25, the OTA loop kept 55.4° at tt with
+the old 14 µm Miller capacitor (loop bench, schematic), because β doubled and
+C1 doubled the load. CC at 17 µm gave 62.8° and at 20 µm 68.9°. CC is now
+20 µm a side (0.6 pF).
 
-Operating point lost with the fast mode switches
-------------------------------------------------
-
-With the first fast mode netlist the loop bench lost its operating point at
-tt, and every step of gmin and source stepping failed. The feed switch into
-DL left a node between two devices that were both off, held only by the
-1e-15 S of gmin. The feed mirror's output now drives DL directly and is off
-with its diode while the copy's switch is open.
-
-Transients stop a few milliseconds after the fast mode starts
+Input noise at 1 kHz over its row at ff_hot after I_B halved
 -------------------------------------------------------------
 
-With the detector in the circuit the swing bench stops with a time step too
-small at the bias core's degeneration node after 11.7 ms at tt (3.7 ms at
-1.08 V), and the recovery bench's power-up after 3.5 ms. The settle bench,
-whose step is limited to 10 µs from a start at 0 V, finishes. The cause is not
-found yet. The first detector's high sink sat at 1.0 times the replica's
-480 nA instead of 4 times, so it could trip on the signal, and it was widened.
-The runs after that still stop, so read FAST and the timer in these runs next.
+With I_B at 45 nA and Rd at 0.2u/51u the noise at 1 kHz was 264 fA/√Hz at
+ff_hot (noise bench, schematic). Rd's flicker led the devices, then the OTA
+pair, the sink and the LS sink's gate filter MFK. Rd at 0.3u/76u (same W/L,
+2.2 times the area) and MFK at 60 µm took it to 246 fA/√Hz. Rd at
+0.36u/92u with a wider servo tail made it worse (256 fA/√Hz) and put VRD at
+117 mV at ff_hot and 1.08 V, so it was dropped. The sinks at 0.3u/180u gave
+242 fA/√Hz.
+
+The LS sinks' gate filter made noise and a slow tail
+----------------------------------------------------
+
+MFK and CFK filtered VBN into the LS and DLR sinks. MFK carried only the
+sinks' gate current, so VBNF settled 38 mV below VBN and approached it over
+tens of milliseconds after any disturbance, and DL followed. MFK's own noise
+was 8 % of the power at 1 kHz at ff_hot. Without the filter the noise at
+1 kHz fell from 242 to 238 fA/√Hz at ff_hot (noise bench, schematic), so the
+sinks now take VBN directly and cgstage lost MFK, CFK and 3,400 µm².
+
+Transients stopped with a timestep too small
+--------------------------------------------
+
+With the fast mode in the circuit, transients stopped with a time step too
+small at the bias core's degeneration node, first where a timing capacitor
+ramped slowly through an inverter's threshold, then a few microseconds after
+the supply ramp. A tighter abstol, a larger itl4, trap integration and an
+ideal resistor in place of the degeneration rppd did not help, while a
+0.1 µs step limit did. The power-up benches now give the supply points every
+microsecond up to 60 µs, which cuts the step while the core starts.
+
+Operating point lost at ss_cold with the fast mode logic
+--------------------------------------------------------
+
+Every stepping method of the operating point failed at ss_cold once the
+settle cell was in the circuit, and ngspice fell back to a 10 µs transient
+that left VCG at 45 mV and every row at ss_cold wrong. Two causes were found
+by removing parts of the cell from a copy of the ac bench's deck. A hold node
+discharged only by a nanoamp sink from VBN floats while source stepping has
+the supply low, and an ideal 100 GΩ from it to VSS let the operating point
+converge. And FAST and BYPASS driven by 4 µm long inverters failed where
+0.13 µm inverters converged. The detector and its hold timer were therefore
+taken out, FAST and BYPASS are plain minimum-length inverters of SETTLE, and
+the settle and recovery benches refuse an operating point whose FB sits more
+than 50 mV from DL.
+
+Fast mode switches that left nodes floating
+-------------------------------------------
+
+The first boost switches sat between the boost sinks and VSS, so an open
+switch left the node between them held only by leakage, and the feed that
+returned the boost current to DL needed its own mirror. The switches now sit
+on the drain side, where an open switch leaves the sink's drain at VSS, and
+the last replica hangs from DLR, so the boost current never loads DL.
+
+Release of the fast mode steps OUT
+----------------------------------
+
+When FAST falls, the stack's gates rise back to their normal level and the
+channel charge of the 24 stack units leaves into their nodes, part of it onto
+FB. OUT steps 80 mV at tt, 13 mV at ss_cold and 46 mV at ff_hot within 50 µs
+of the release (settle bench, extracted core), against the project's 20 mV.
+A slow release would let the stack return that charge while it still
+conducts, but every slow release tried needs a node driven by a nanoamp
+source, which loses the operating point (see above). A boost four times as
+large moved FB faster but stepped OUT 100 mV.
+
+The bias filters recover slowly at ss_cold after SETTLE
+-------------------------------------------------------
+
+SETTLE bypasses the four filter diodes of inbias. MSR is then diode
+connected, so SINKG and SINKRG sit at the level they hold in normal mode, but
+SINKR, VCGR and VCG sit about 130 mV lower. After the release they return
+through diodes that carry femtoamps at ss_cold, and DL drifts by about 10 mV
+over the next 60 ms, which the capacitive gain passes to AO. OUT has not
+settled 98 ms after SETTLE falls at ss_cold. The servo's tail slewed its
+30 pF too slowly for a 2 ms SETTLE at ss_cold (7.6 nA), so SETTLE also adds
+about 0.3 µA to the tail.
 
 Layout traps met
 ----------------

@@ -3,7 +3,8 @@ Design review
 
 The plan of distia was reviewed before any circuit was drawn, and a second
 review of the plan added two cases. A third review, after the first
-circuit, added findings 13 to 23. Each finding below is kept with its
+circuit, added findings 13 to 23, and a fourth, after the extracted core,
+findings 24 to 30. Each finding below is kept with its
 failing case, its severity, the fix that was made and the bench or run that
 covers it. The "Status" column says whether that run exists now or comes with
 later work. Row and bench names are those of ``signoff/distia.toml``.
@@ -230,3 +231,60 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        the top level's, apart from the two breaks.
      - ``tests/test_loop_wiring.py``
      - built
+   * - 24
+     - Shorting AO to FB while SETTLE is high leaves the OTA a follower
+       driving all of C2 with a few degrees of margin.
+     - serious
+     - No switch on FB or across C1. SETTLE raises the stack's replica
+       currents through drain-side boost switches, so the stack falls to
+       tens of MΩ and the loop keeps its β.
+     - row ``stability_settle`` (loop bench with SETTLE high) at every
+       corner, and the settle bench's power-up with SETTLE held
+     - built
+   * - 25
+     - OUT cannot settle to 5 mV within 5 ms of SETTLE falling.
+     - serious
+     - Rows of at most 50 ms to 5 mV and at most 20 mV of release step. C1
+       at four units and twice the replica current keep R_pr·C1 near 20 ms
+       with half the AO − FB.
+     - rows ``settle_ms`` and ``settle_step_mv`` at every corner
+     - built, missed at some corners (``signoff/pending``)
+   * - 26
+     - A threshold element across C1 still leaves about 4·R_pr·C1 of
+       recovery after a light step.
+     - serious
+     - A detector on the OTA's first-stage output with a hold of 1 to 2 ms
+       was built and taken out again, because its hold node floats while
+       the operating point's source stepping has the supply low, and every
+       ss_cold run then lost its operating point (``doc/design_notes.rst``).
+     - row ``recovery_light`` at every corner without SETTLE
+     - not built, listed in ``signoff/pending``
+   * - 27
+     - Zt with 10 nA of light passes 150 MΩ at ss_cold when I_B halves.
+     - serious
+     - I_B at 45 nA with a ratio of 25, chosen by the candidates in
+       ``doc/budget.rst``.
+     - row ``zt_5k_light_max`` at every corner, and the pulse bench's lowest
+       OUT at ss_cold (figure ``pulse.v_full``)
+     - built
+   * - 28
+     - Power-down as first written leaves the output follower and the
+       filtered sinks on.
+     - serious
+     - Belongs to the power-down mode, which is not built yet.
+     - none yet
+     - not built, listed in ``signoff/pending``
+   * - 29
+     - A longer Rd lowers the drain pole and the servo's tail ratio.
+     - minor
+     - Rd at 0.3u/76u, chosen from D's capacitance, its flicker at 1 kHz
+       and its gate current together. A 0.36u/92u candidate was dropped.
+     - figure ``rd.d_cap_ff`` at every corner, row ``servo_tail`` at ff_hot
+     - built
+   * - 30
+     - The chopper's decision run cannot see its largest ripple without
+       mismatch.
+     - minor
+     - Belongs to the chopped OTA's decision run, which is not made yet.
+     - none yet
+     - not built, listed in ``signoff/pending``

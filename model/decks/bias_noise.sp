@@ -12,7 +12,7 @@ cw_vbp vbp vdd 10f
 cw_vcg vcg 0 5f
 cw_vrd vrd vdd 5f
 
-.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Read the sink's current noise into IN. Each noise analysis makes two plots,
 * the spectrum and its integral, so the spectra are noise1, noise3 and noise5.

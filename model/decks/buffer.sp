@@ -7,7 +7,7 @@ vin in 0 {ao_v} ac 1
 xbuf vdd 0 in out vbn buffer
 cload out 0 2p
 
-.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Read the gain at 1 kHz and the -3 dB frequency
 ac dec 20 100 1g

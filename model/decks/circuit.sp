@@ -12,7 +12,7 @@ cpd in 0 1p
 idark in 0 100p
 iph in 0 dc 0 ac 1
 
-.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Print the levels the block decks start from
 op

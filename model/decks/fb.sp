@@ -13,7 +13,7 @@ cl out 0 0.5p
 xpseudo vdd 0 vbp ao fb dlr 0 pseudores
 cw_fb fb 0 10f
 
-.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Read the capacitance from the current into FB at 100 kHz
 ac lin 1 100k 100k

@@ -34,7 +34,7 @@ cw_fb fb 0 10f
 cw_ao ao 0 8f
 cw_out out 0 10f
 
-.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Print the operating point
 op

@@ -16,7 +16,7 @@ cload obuf 0 2p
 lb out inn 1e9
 cb inn 0 1
 
-.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Write the open-loop gain
 ac dec 40 1 1g

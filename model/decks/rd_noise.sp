@@ -13,7 +13,7 @@ isink in 0 {i_bias}
 xcg vdd 0 in vcg vrd vbn d dl dlr cgstage
 iph in 0 dc 0 ac 1
 
-.options method=gear reltol=1e-4 gmin=1e-15 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Refer the noise at D to the input current
 noise v(d) iph dec 10 1 1meg
