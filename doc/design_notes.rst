@@ -275,7 +275,7 @@ through diodes that carry femtoamps at ss_cold, and DL drifts by about 10 mV
 over the next 60 ms, which the capacitive gain passes to AO. OUT has not
 settled 98 ms after SETTLE falls at ss_cold. The servo's tail slewed its
 30 pF too slowly for a 2 ms SETTLE at ss_cold (7.6 nA), so SETTLE also adds
-about 0.3 µA to the tail.
+about 1 µA, the core current, to the tail.
 
 Layout traps met
 ----------------

@@ -433,7 +433,7 @@ C {lab_pin.sym} 1540 1980 0 0 {name=lb6 lab=BYPASS}
 C {lab_pin.sym} 1580 2010 0 1 {name=lb7 lab=VSS}
 C {lab_pin.sym} 1580 1980 0 1 {name=lb8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1980 0 0 {name=MTB l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {servo tail boost, about 0.3 uA, slews CVRD in a few hundred microseconds while SETTLE is high} 1860 1910 0 0 0.2 0.2 {}
+T {servo tail boost, the core current of about 1 uA, slews CVRD in a few hundred microseconds while SETTLE is high} 1860 1910 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 1950 0 1 {name=lb9 lab=VDD}
 C {lab_pin.sym} 1800 1980 0 0 {name=lb10 lab=VBP}
 C {lab_pin.sym} 1840 2010 0 1 {name=lb11 lab=tail_boost}

@@ -10,9 +10,8 @@ XLOADN vddl vbn 0 0 sg13_lv_nmos w=20u l=4u ng=1 m=1
 XLOADP 0 vbp vddl vddl sg13_lv_pmos w=40u l=4u ng=1 m=1
 VL vddl 0 {vdd}
 
-* FB, DL and DLR held at 0.6 V, AO swept around them
+* FB and DLR held at 0.6 V, AO swept around them
 VB b 0 0.6
-VDL dl 0 0.6
 VDLR dlr 0 0.6
 VA a 0 0.6
 
@@ -26,10 +25,10 @@ dc VA 0.58 0.62 0.02
 let ib = i(VB)
 let r_gohm = 0.04 / (ib[2] - ib[0]) / 1e9
 let offset_pa = -ib[1] * 1e12
-let replica_na = -i(VDL)
-let replica_na = replica_na[1] * 1e9
-echo "pseudores_iv: R at the operating point (GOhm), current drawn from B with no voltage (pA), replica current (nA)"
-print r_gohm offset_pa replica_na
+let dlr_na = -i(VDLR)
+let dlr_na = dlr_na[1] * 1e9
+echo "pseudores_iv: R at the operating point (GOhm), current drawn from B with no voltage (pA), current from DLR into the last replica and the divider (nA)"
+print r_gohm offset_pa dlr_na
 
 * Take the current at the ends of the swing
 dc VA 0.4 0.8 0.2
@@ -44,10 +43,10 @@ alter VFAST dc = {vdd}
 dc VA 0.58 0.62 0.02
 let ibf = i(VB)
 let r_fast_mohm = 0.04 / (ibf[2] - ibf[0]) / 1e6
-let replica_fast_na = -i(VDL)
-let replica_fast_na = replica_fast_na[1] * 1e9
-echo "pseudores_iv: fast mode R at the operating point (MOhm), replica current (nA)"
-print r_fast_mohm replica_fast_na
+let dlr_fast_na = -i(VDLR)
+let dlr_fast_na = dlr_fast_na[1] * 1e9
+echo "pseudores_iv: fast mode R at the operating point (MOhm), current from DLR (nA)"
+print r_fast_mohm dlr_fast_na
 
 * Compare the two polarities in the fast mode
 dc VA 0.4 0.8 0.05

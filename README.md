@@ -9,21 +9,23 @@ and has no trim.
 
 The signal path is an improved capacitive-feedback TIA. The photocurrent
 enters the source of a common-gate device M1, whose drain load Rd is a
-long-channel PMOS in triode. An NMOS follower LS shifts the drain voltage down
-to the OTA's input, and a Miller OTA with C1 and C2 around it multiplies it by
-1 + C2/C1 = 50. A linear PMOS pseudo-resistor across C1 sets the OTA's DC
-point, and an NMOS follower drives OUT.
+long-channel PMOS in triode, biased by a 45 nA sink. An NMOS follower LS
+shifts the drain voltage down to the OTA's input, and a Miller OTA with C1
+and C2 around it multiplies it by 1 + C2/C1 = 25. A linear PMOS
+pseudo-resistor across C1 sets the OTA's DC point, and an NMOS follower
+drives OUT. A SETTLE input puts the pseudo-resistor and the bias filters into
+a fast mode after power-up.
 
 ```
  VDD ──┬─────────────────────────────────────────┬────────────┐
-       Rd (PMOS, gate VRD from the servo)         C2, 90 units  C2, 8 units to VSS
+       Rd (PMOS, gate VRD from the servo)         C2, 88 units  C2, 8 units to VSS
        │                                          │
-       D ── LS ── DL ──(+)                        FB ──┬── C1 ──┐
-       │               OTA ─────────── (−)             └─ pseudo-R ┤
- VCG ─ M1                └───────────────────────────────────── AO ─┴─ buffer ── OUT
+       D ── LS ── DL ──(+)                        FB ──┬── C1, 4 units ──┐
+       │               OTA ─────────── (−)             └─ pseudo-R ──────┤
+ VCG ─ M1                └─────────────────────────────────────────── AO ─┴─ buffer ── OUT
        │
  IN ───┤  photodiode cathode, anode on VSS
-       sink I_B = 80 nA, gate filtered
+       sink I_B = 45 nA, gate filtered
  VSS ──┘
 ```
 
@@ -37,18 +39,30 @@ the phase is read from −V(OUT)/I_ph.
 | VDD | supply, 1.08 to 1.32 V |
 | VSS | ground and substrate, photodiode anode |
 | IN | photodiode cathode, 0 to 10 nA of DC light besides the dark current |
-| OUT | output into up to 2 pF, quiescent level 0.51 V at typical (idle bench, schematic) and 0.50 V with the drawn blocks extracted |
+| OUT | output into up to 2 pF, quiescent level 0.48 V at typical (idle bench, signoff run) |
+| SETTLE | CMOS input on VDD, active high, no internal pull. Hold it high for 2 ms after VDD is within range, and low in operation |
+
+While SETTLE is high the pseudo-resistor's replica currents rise, so that it
+falls from 14 to 23 GΩ to 43 to 108 MΩ over the corners
+(`benches/blocks/pseudores_iv.sp`, schematic). The four filter diodes of the
+sink and gate bias are bypassed, and the servo that sets Rd's gate gets
+about 1 µA more tail current. No switch
+touches FB or shorts C1, and the OTA loop keeps at least 77.7° of margin in
+this mode (row ``stability_settle``). The fast mode ends with SETTLE. Nothing
+starts it without SETTLE yet, so after a large light step OUT recovers
+through the pseudo-resistor alone (see the recovery rows below).
 
 ## Cells
 
 | Cell | Content | Drawn area (µm²) |
 |---|---|---|
 | `bias_gm` | constant-gm core with an rppd resistor, 1 µA a branch, and its start-up | not drawn |
-| `inbias` | the 80 nA sink at IN, the gate bias VCG, and the servo that ties Rd's DC resistance to an rppd reference | not drawn |
-| `cgstage` | M1, Rd and the LS follower with its sink, and a second follower that gives DLR, a copy of DL | 3,135 |
-| `ota` | two-stage Miller OTA with an NMOS input pair | 1,672 |
-| `capfb` | C1 (2 units) at the centre of a 12 x 12 array of cap_cmim, 98 C2 units around it and a ring of 44 dummies | 39,085 |
-| `pseudores` | four balanced PMOS pairs in series, each gate held a replica's V_SG below a tap of a divider from AO to DLR | not drawn |
+| `inbias` | the 45 nA sink at IN, the gate bias VCG, the servo that ties Rd's DC resistance to an rppd reference, and the filter bypass and tail boost of the fast mode | not drawn |
+| `cgstage` | M1, Rd (0.3u/76u) and the LS follower with its sink, and a second follower that gives DLR, a copy of DL | 1,323 |
+| `ota` | two-stage Miller OTA with an NMOS input pair and a 0.6 pF Miller capacitor | 2,236 |
+| `capfb` | C1 (4 units) at the centre of a 12 x 12 array of cap_cmim, 96 C2 units around it and a ring of 44 dummies | 39,085 |
+| `pseudores` | four balanced PMOS pairs in series, each gate held a replica's V_SG below a tap of a divider from AO to DLR, with a switched boost sink on each replica | not drawn |
+| `settle` | the SETTLE input and the FAST and BYPASS signals of the fast mode | not drawn |
 | `buffer` | NMOS source follower and its sink | not drawn |
 
 Each cell is an xschem schematic in `xschem/`. The top level
@@ -61,61 +75,61 @@ block configurations.
 
 ## Results
 
-The figures come from two runs at the three sign-off corners, with the kit's
-models. The "sch" columns are `signoff sim signoff/distia.toml BENCH
---schematic`, with every cell from its schematic. The "ext" columns are
-`signoff run signoff/distia.toml`, with cgstage, ota and capfb from their
-extracted layouts and the other cells from their schematics. The "model"
-columns are the equation model of `model/distia_model.py`, filled by the
-`model` bench of the same signoff run from block decks at each corner. Missed
-rows are marked. `doc/datasheet.rst` gives every figure with its minimum,
-typical and maximum, and the plots.
+The figures come from `signoff run signoff/distia.toml` at the three sign-off
+corners, with cgstage, ota and capfb from their extracted layouts and the
+other cells from their schematics. The "model" columns are the equation model
+of `model/distia_model.py`, filled by the `model` bench of the same run from
+block decks at each corner. Missed rows are marked. `doc/datasheet.rst` gives
+the figures with the plots, and `doc/budget.rst` the candidates that chose
+the sizes.
 
-| Row | Limit | tt sch | tt ext | tt model | ss_cold sch | ss_cold ext | ss_cold model | ff_hot sch | ff_hot ext | ff_hot model |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Zt at 5 kHz (MΩ) | ≥ 50 | 108.7 | 110.8 | 110.3 | 126.6 | 128.5 | 127.8 | 91.7 | 93.8 | 93.4 |
-| bandwidth (kHz) | ≥ 50 | 236 | 228 | 197 | 207 | 199 | 169 | 278 | 269 | 227 |
-| phase departure, 100 Hz to 5 kHz (°) | ≤ 10 | 3.6 | 3.8 | 4.2 | 3.4 | 3.6 | 3.9 | 6.7 | 7.1 | 7.8 |
-| input noise at 5 kHz (fA/√Hz) | ≤ 250 | 179 | 178 | 173 | 157 | 156 | 152 | 213 | 212 | 206 |
-| swing at 1.08 V (mVpp) | ≥ 300 | 320 | 320 |  | 320 | 321 |  | 320 | 319 |  |
-| THD at 1.08 V (%) | ≤ 1 | 0.15 | 0.08 |  | 0.13 | 0.07 |  | 0.19 | 0.22 |  |
-| pulse Zt (MΩ) | ≥ 50 | 113.5 | 115.2 |  | 138.1 | 139.7 |  | 91.3 | 92.9 |  |
-| OTA loop phase margin (°) | ≥ 60 | 71.2 | 71.7 |  | 70.0 | 70.8 |  | 70.4 | 70.7 |  |
-| start-up after a 1 µs ramp (µs) | ≤ 100 | 6.72 | 6.59 |  | 7.23 | 7.06 |  | 6.69 | 6.58 |  |
-| Zt with 10 nA of light (MΩ) | 50 to 150 | 114.9 | 117.0 |  | 139.2 | 141.3 |  | 94.3 | 96.3 |  |
-| bandwidth with 10 nA of light (kHz) | ≥ 50 | 241 | 232 |  | 210 | 201 |  | 284 | 274 |  |
-| gain from VDD to OUT at 1 kHz | ≤ 2 | 0.92 | 1.06 |  | 0.93 | 1.02 |  | 1.04 | 1.22 |  |
-| Rd's r/R_DC | ≤ 1.4 | 1.16 | 1.16 |  | 1.21 | 1.21 |  | 1.10 | 1.08 |  |
-| M1 V_DS at 1.08 V (mV) | ≥ 150 | 362 | 362 |  | 334 | 334 |  | 335 | 335 |  |
-| VRD at 1.08 V (mV) | ≥ 100 | 196 | 196 |  | 220 | 220 |  | 127 | 127 |  |
-| AO − FB (mV) | ±50 | 29.9 | 30.3 |  | 10.3 | 10.5 |  | 41.5 | 42.4 |  |
-| servo phase margin (°) | ≥ 60 | 95.4 | 95.4 |  | 93.1 | 93.1 |  | 106.5 | 106.2 |  |
-| input noise at 1 kHz (fA/√Hz) | ≤ 250 | 330, missed | 327, missed | 297, missed | 276, missed | 273, missed | 250.3, missed | 425, missed | 422, missed | 370, missed |
-| recovery after power-up (ms) | ≤ 100 | 200, missed | 200, missed |  | 200, missed | 200, missed |  | 160, missed | 141, missed |  |
-| recovery after a light step (ms) | ≤ 100 | 199, missed | 178, missed |  | 199, missed | 199, missed |  | 85 | 77 |  |
+| Row | Limit | tt | tt model | ss_cold | ss_cold model | ff_hot | ff_hot model |
+|---|---|---|---|---|---|---|---|
+| Zt at 5 kHz (MΩ) | ≥ 50 | 100.7 | 100.4 | 114.1 | 113.8 | 90.8 | 90.4 |
+| bandwidth (kHz) | ≥ 50 | 125 | 122 | 108 | 108 | 138 | 133 |
+| phase departure, 100 Hz to 5 kHz (°) | ≤ 10 | 4.0 | 4.1 | 3.8 | 3.9 | 6.6 | 7.0 |
+| input noise at 5 kHz (fA/√Hz) | ≤ 250 | 120 | 118 | 107 | 105 | 137 | 138 |
+| swing at 1.08 V (mVpp) | ≥ 300 | 322 |  | 322 |  | 321 |  |
+| THD at 1.08 V (%) | ≤ 1 | 0.25 |  | 0.34 |  | 0.19 |  |
+| pulse Zt (MΩ) | ≥ 50 | 110.5 |  | 134.4 |  | 93.4 |  |
+| OTA loop phase margin (°) | ≥ 60 | 73.1 |  | 74.0 |  | 72.1 |  |
+| OTA loop phase margin with SETTLE high (°) | ≥ 60 | 77.8 |  | 78.0 |  | 79.0 |  |
+| start-up after a 1 µs ramp (µs) | ≤ 100 | 6.81 |  | 7.44 |  | 6.69 |  |
+| Zt with 10 nA of light (MΩ) | 50 to 150 | 111.6 |  | 136.0 |  | 96.2 |  |
+| bandwidth with 10 nA of light (kHz) | ≥ 50 | 125 |  | 106 |  | 141 |  |
+| worst gain from VDD to OUT, 100 Hz to 10 kHz | ≤ 2 | 1.15 |  | 1.32 |  | 1.07 |  |
+| Rd's r/R_DC | ≤ 1.4 | 1.16 |  | 1.21 |  | 1.10 |  |
+| M1 V_DS at 1.08 V (mV) | ≥ 150 | 326 |  | 334 |  | 265 |  |
+| VRD at 1.08 V (mV) | ≥ 100 | 195 |  | 211 |  | 162 |  |
+| AO − FB (mV) | ±50 | 16.8 |  | 5.8 |  | 28.1 |  |
+| servo phase margin (°) | ≥ 60 | 95.9 |  | 93.3 |  | 104.4 |  |
+| input noise at 1 kHz (fA/√Hz) | ≤ 250 | 194 | 179 | 163 | 151 | 239 | 221 |
+| settling after SETTLE falls (ms) | ≤ 50 | 48.8 |  | 98, missed |  | 38.9 |  |
+| step of OUT as FAST falls (mV) | ≤ 20 | 80, missed |  | 12.5 |  | 46, missed |  |
+| recovery after power-up with SETTLE (ms) | ≤ 100 | 50.8 |  | 102.2, missed |  | 40.9 |  |
+| recovery after a light step (ms) | ≤ 100 | 146, missed |  | 171, missed |  | 75.4 |  |
 
 After a 1 ms ramp the core has settled before the supply reaches 90 %, so
-the start-up row reads 0 there at every corner. A recovery figure of 200 ms
-(199 ms for the light step) means that OUT had not settled by the end of the
-run. Some rows hold at one corner or in mismatch samples only.
+the start-up row reads 0 there at every corner. A settling figure of 98 ms
+means that OUT had not settled by the end of the 100 ms run. Some rows hold
+at one corner or in mismatch samples only.
 
-| Row | Limit | Where | sch | ext |
-|---|---|---|---|---|
-| supply current (µA) | ≤ 40 | tt | 13.73 | 13.66 |
-| DC current into FB (pA) | ≤ 0.1 | ff_hot | 1.21, missed | 1.29, missed |
-| servo tail over gate currents | ≥ 5 | ff_hot | 7.11 | 7.12 |
-| AO − FB (mV) | ±50 | ff, 0 °C, 1.08 V, bcs | 76.6, missed | 77.1, missed |
-| VRD (mV) | ≥ 100 | ss, 70 °C, 1.08 V, wcs | 130.5 | 130.5 |
-| THD at 1.08 V, worst of 8 samples (%) | ≤ 1 | tt | 0.17 | 0.10 |
-| Zt at 5 kHz, lowest of 8 samples (MΩ) | ≥ 50 | tt | 99.7 | 100.3 |
-| AO − FB, largest of 8 samples (mV) | ±50 | tt | 33.3 | 33.5 |
-| quiescent OUT, sigma of 16 samples (mV), stretch | ≤ 10 | tt | 7.24 | 5.68 |
-| input noise at 5 kHz (fA/√Hz), stretch | ≤ 150 | tt | 179, missed | 178, missed |
+| Row | Limit | Where | Figure |
+|---|---|---|---|
+| supply current (µA) | ≤ 40 | tt | 13.9 |
+| DC current into FB (pA) | ≤ 0.1 | ff_hot | 1.29, missed |
+| servo tail over gate currents | ≥ 5 | ff_hot | 7.05 |
+| AO − FB (mV) | ±50 | ff, 0 °C, 1.08 V, bcs | 41.3 |
+| VRD (mV) | ≥ 100 | ss, 70 °C, 1.08 V, wcs | 122.5 |
+| THD at 1.08 V, worst of 8 samples (%) | ≤ 1 | tt | 0.28 |
+| Zt at 5 kHz, lowest of 8 samples (MΩ) | ≥ 50 | tt | 95.5 |
+| AO − FB, largest of 8 samples (mV) | ±50 | tt | 17.5 |
+| quiescent OUT, sigma of 16 samples (mV), stretch | ≤ 10 | tt | 5.55 |
+| input noise at 5 kHz (fA/√Hz), stretch | ≤ 150 | tt | 120.0 |
+| input noise from 10 Hz to 10 kHz, model (pA), stretch | ≤ 15 | tt, ss_cold, ff_hot | 19.3, 16.3, 23.0, missed |
 
-The input noise integrated from 10 Hz to 10 kHz is 32.7 pA at tt in the
-model (32.1 pA in the noise bench of the extracted run), against the stretch
-row's 15 pA. The model's input noise at 5 kHz is within 0.25 dB of the
-transistors' at every corner (row model_noise, at most 2 dB).
+The model's input noise at 5 kHz is within 0.16 dB of the transistors' at
+every corner (row model_noise, at most 2 dB), and its bandwidth within 4 %.
 
 Each drawn block also has its own configuration, which checks DRC and LVS
 and one row on the block alone, from its extracted layout. All three end in
@@ -123,9 +137,9 @@ SIGNOFF PASS.
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `signoff/cgstage.toml` | transresistance from IN to D at 5 kHz (MΩ) | ≥ 2.2 | 2.89 | 2.99 | 2.76 |
-| `signoff/ota.toml` | gain-bandwidth (MHz) | ≥ 4 | 5.56 | 6.00 | 5.04 |
-| `signoff/capfb.toml` | C2/C1 | 48 to 50 | 49.43 | 49.39 | 49.47 |
+| `signoff/cgstage.toml` | transresistance from IN to D at 5 kHz, 45 nA sink (MΩ) | ≥ 3.9 | 5.13 | 5.32 | 4.87 |
+| `signoff/ota.toml` | gain-bandwidth with 0.5 pF (MHz) | ≥ 3.3 | 4.87 | 5.24 | 4.43 |
+| `signoff/capfb.toml` | C2/C1 | 23.5 to 24.5 | 24.23 | 24.21 | 24.26 |
 
 `capfb.toml` also applies a planted fault that wires one C2 unit as a dummy
 in a copy of `layout/capfb.py`, and LVS catches it. `make rules` measures
@@ -138,7 +152,7 @@ parameters, one function a quantity with its formula. You can use it in
 system simulation with parameters from the `model` bench's log at your
 corner (`build/signoff/distia/spec/model/CORNER/command.log`). The planted
 fault `tests/faults/rd_short.patch` types Rd's length a decade short, and
-both the zt_5k row and the model's Zt fall (to 8.3 MΩ at tt).
+the zt_5k row falls to 7.5 MΩ at tt, so signoff catches it.
 
 Every row that is not met, and every part not built yet, is listed in
 `signoff/pending` with its reason. Rows that three recorded attempts did not
@@ -157,9 +171,12 @@ On a fresh machine, from the project's root:
     make test    # measurement tests, then signoff run on every configuration
 
 `make sim` ends by naming the benches with a missed row, and exits non-zero
-while any row is missed at tt (today noise_1k and the two recovery rows).
+while any row is missed at tt (today the settle step and the light-step
+recovery).
 
-`.ci/run` installs what the project uses and then runs `make test`.
+`.ci/run` installs what the project uses and then runs `make test`. The
+Python packages go into a virtual environment in `build/venv`, which the
+Makefile makes on first use and puts first on PATH.
 
 The project needs ngspice, xschem, KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT`, and the `signoff` command, which judges every row against the
