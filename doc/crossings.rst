@@ -55,14 +55,13 @@ from that run. No crossing runs on an extracted layout.
 Results
 -------
 
-Every block works at every crossing. One figure misses its limit.
-AO − FB, the DC voltage across the pseudo-resistor, is 77 mV at ff_cold
-against the ±50 mV of the ``ao_fb`` row. The case is kept as the row
+Every block works at every crossing, and every figure meets its limit.
+AO − FB, the DC voltage across the pseudo-resistor, is largest at ff_cold,
+42 mV against the ±50 mV of the ``ao_fb`` row. The case is kept as the row
 ``ao_fb_ff_cold`` in ``signoff/distia.toml``, at ff with bcs passives, 0 °C
-and 1.08 V. The signoff run gives 77.1 mV there with the drawn blocks
-extracted. Three attempts to meet it are recorded in ``doc/attempts``, and the
-row is pending. VRD's headroom at ss, 70 °C and 1.08 V is kept as the row
-``vrd_headroom_ss_hot``, which the signoff run meets at 130.5 mV.
+and 1.08 V, which the signoff run meets at 41.3 mV with the drawn blocks
+extracted. VRD's headroom at ss, 70 °C and 1.08 V is kept as the row
+``vrd_headroom_ss_hot``, which the signoff run meets at 122.5 mV.
 
 .. list-table:: Whole circuit, ``distia_op.sp`` with no light (V)
    :header-rows: 1
@@ -75,47 +74,47 @@ row is pending. VRD's headroom at ss, 70 °C and 1.08 V is kept as the row
      - AO − FB (mV)
      - OUT
    * - ss_hot
-     - 0.130
-     - 0.628
-     - 0.621
-     - 0.632
-     - 10
-     - 0.363
+     - 0.122
+     - 0.618
+     - 0.611
+     - 0.617
+     - 6
+     - 0.351
    * - ff_cold
-     - 0.235
-     - 0.673
-     - 0.667
-     - 0.744
-     - 77, missed
-     - 0.486
+     - 0.246
+     - 0.663
+     - 0.657
+     - 0.699
+     - 42
+     - 0.446
    * - tt_cold
-     - 0.232
-     - 0.659
-     - 0.653
-     - 0.682
-     - 29
-     - 0.406
+     - 0.230
+     - 0.640
+     - 0.634
+     - 0.650
+     - 16
+     - 0.378
    * - tt_hot
-     - 0.136
-     - 0.647
+     - 0.140
      - 0.641
-     - 0.666
-     - 25
-     - 0.418
+     - 0.635
+     - 0.650
+     - 15
+     - 0.404
    * - ss_bcs
-     - 0.158
-     - 0.626
-     - 0.620
-     - 0.629
-     - 9
-     - 0.323
+     - 0.142
+     - 0.595
+     - 0.589
+     - 0.594
+     - 5
+     - 0.291
    * - ff_wcs
-     - 0.236
-     - 0.698
-     - 0.691
-     - 0.726
-     - 35
-     - 0.507
+     - 0.260
+     - 0.694
+     - 0.688
+     - 0.713
+     - 25
+     - 0.496
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -135,74 +134,74 @@ row is pending. VRD's headroom at ss, 70 °C and 1.08 V is kept as the row
    * - ss_hot
      - 1.14
      - 1.19
-     - 32.8
-     - 171
-     - 2.81
-     - 4.54
+     - 25.5
+     - 187
+     - 4.99
+     - 3.89
      - 76.5
-     - 49.0
-     - 42.9
-     - 0.12
+     - 24.00
+     - 23.2
+     - 0.14
      - 0.874
    * - ff_cold
      - 1.16
      - 1.14
-     - 15.8
-     - 141
-     - 2.94
-     - 5.35
+     - 14.1
+     - 204
+     - 5.22
+     - 4.71
      - 78.5
-     - 49.0
-     - 46.8
-     - 0.86
+     - 24.00
+     - 23.6
+     - 1.02
      - 0.885
    * - tt_cold
      - 1.03
      - 1.18
-     - 25.9
-     - 205
-     - 2.97
-     - 5.42
+     - 20.9
+     - 237
+     - 5.28
+     - 4.72
      - 78.1
-     - 49.0
-     - 45.1
-     - 0.35
+     - 24.00
+     - 23.5
+     - 0.40
      - 0.882
    * - tt_hot
      - 1.27
-     - 1.15
-     - 15.3
-     - 123
-     - 2.79
-     - 4.51
+     - 1.16
+     - 12.7
+     - 172
+     - 4.95
+     - 3.90
      - 76.8
-     - 49.0
-     - 39.4
-     - 0.28
+     - 24.00
+     - 21.6
+     - 0.36
      - 0.876
    * - ss_bcs
      - 1.22
-     - 1.19
-     - 50.3
-     - 281
-     - 2.99
-     - 5.67
+     - 1.18
+     - 37.5
+     - 288
+     - 5.32
+     - 4.98
      - 77.9
-     - 49.0
-     - 33.3
-     - 0.13
+     - 24.00
+     - 17.8
+     - 0.14
      - 0.879
    * - ff_wcs
      - 1.09
-     - 1.14
-     - 9.9
-     - 59
-     - 2.76
-     - 4.36
+     - 1.15
+     - 9.3
+     - 138
+     - 4.87
+     - 3.74
      - 77.1
-     - 49.0
-     - 27.9
-     - 0.41
+     - 24.00
+     - 17.0
+     - 0.67
      - 0.879
 
 The core current comes from ``bias_gm_op.sp``. Rd's ratio, the servo's tail
@@ -216,7 +215,7 @@ buffer's gain at 1 kHz from ``buffer_op.sp``.
 The pseudo-resistor's current with no voltage across it is drawn from FB's
 side. It is gate current of the stack devices, and it grows at ff and 0 °C
 because their V_SG is largest there. Together with the OTA's own gate
-current on FB and the stack's 47 GΩ, it sets AO − FB at ff_cold.
+current on FB and the stack's 24 GΩ, it sets AO − FB at ff_cold.
 
-With C1 at 0.50 pF (two cap_cmim units, ``capfb_ratio.sp`` at tt), the
-pseudo-resistor's R·C1 stays between 14 and 24 ms at every crossing.
+With C1 at 1.0 pF (four cap_cmim units), the pseudo-resistor's R·C1 stays
+between 15 and 26 ms at every crossing.

@@ -94,7 +94,7 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        ``benches/blocks/pseudores_iv.sp`` for the pseudo-resistor's value at
        the operating point, rows ``recovery_power`` and ``recovery_light``,
        and ``make recovery_crossings`` (``doc/long_runs.rst``). Recovery
-       takes over 100 ms at most corners.
+       after a light step takes over 100 ms at tt and ss_cold.
      - built, fb_leakage and recovery pending
    * - 9
      - At ff, 70 °C and 1.08 V the input stack is tightest.
@@ -108,7 +108,8 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        130 times.
      - minor
      - VRD's replica and filter are referred to VDD.
-     - row ``supply_rejection`` (gain from VDD to OUT at 1 kHz, at most 2)
+     - row ``supply_rejection`` (worst gain from VDD to OUT from 100 Hz to
+       10 kHz, at most 2)
      - built
    * - 11
      - The noise budget understated three terms.
@@ -123,7 +124,7 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - Each block's shortest bench at the listed crossings, outside CI.
      - ``doc/crossings.rst``, rows ``ao_fb_ff_cold`` and
        ``vrd_headroom_ss_hot``
-     - built, ao_fb_ff_cold pending
+     - built
    * - R2.1
      - An asymmetric pseudo-resistor moves AO's mean under a sustained
        0.2 V sine, which a 5 ms run from .op cannot show.
@@ -165,12 +166,12 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - Bias-core flicker reaches the input below 2 kHz, 448 fA/√Hz at 1 kHz.
      - serious
      - Bias core and reference 16 times larger, Rd twice, sink filter sized
-       from its gate current. The 1 kHz row is still missed, mostly by the
-       OTA's input pair.
+       from its gate current. With I_B at 45 nA the 1 kHz row is met at
+       every corner (194, 163 and 239 fA/√Hz on the extracted core).
      - row ``noise_1k``, noise bench's ``in_100_fa`` and ``share_1k_*``,
        the model bench's ``in_int_pa`` (stretch row ``noise_integrated``,
-       32.7 pA at tt against 15)
-     - built, noise_1k pending
+       19.3 pA at tt against 15)
+     - built
    * - 16
      - Noise at 5 kHz holds by 0.5 dB on the schematic.
      - serious
@@ -218,7 +219,7 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
    * - 22
      - VRD runs out of range at ss, 70 °C and 1.08 V.
      - minor
-     - Rd at 0.36u/51u. VRD sits at 127 mV at ff_hot and 130 mV at ss,
+     - Rd at 0.3u/76u. VRD sits at 162 mV at ff_hot and 122 mV at ss,
        70 °C, both at 1.08 V (``rd`` bench in the signoff run, cgstage
        extracted).
      - rows ``vrd_headroom`` and ``vrd_headroom_ss_hot``,

@@ -17,7 +17,7 @@ which calls ``scripts/swing_max``. At each corner, with the supply at
 ``benches/blocks/swing_sweep.sp``. The deck sizes the 1 kHz photocurrent sine
 for that peak, lets the output settle under it for 81 ms as the ``swing``
 bench does, and keeps the last five periods. The script stops a corner at the
-first peak whose THD passes 1 %. The run took 2 min 55 s on 3 workers.
+first peak whose THD passes 1 %. The run took about 6 minutes on 3 workers.
 
 .. list-table:: Output swing against THD at 1.08 V
    :header-rows: 1
@@ -28,25 +28,26 @@ first peak whose THD passes 1 %. The run took 2 min 55 s on 3 workers.
      - First swing over 1 % (mVpp)
      - THD there (%)
    * - tt (1.08 V, 27 °C)
-     - 480
-     - 0.44
-     - 550
-     - 1.45
+     - 562
+     - 0.61
+     - 628
+     - 1.56
    * - ss_cold
-     - 556
-     - 0.74
-     - 619
-     - 1.78
+     - 480
+     - 0.66
+     - 553
+     - 1.57
    * - ff_hot (1.08 V, 70 °C)
-     - 398
-     - 0.48
-     - 469
-     - 1.64
+     - 480
+     - 0.71
+     - 549
+     - 1.95
 
 The specification's swing row needs 300 mVpp at 1 % THD, so every corner
-holds it with at least 98 mV to spare. The sweep is coarse, and the largest
+holds it with at least 180 mV to spare. The sweep is coarse, and the largest
 swing at exactly 1 % lies between the two columns. At the rows' own 320 mVpp
-the THD is 0.15, 0.13 and 0.19 % (tt, ss_cold, ff_hot).
+the THD is 0.29, 0.37 and 0.22 % here (tt, ss_cold, ff_hot, schematic), and
+0.25, 0.34 and 0.19 % in the signoff run with the core extracted.
 
 Recovery at the crossings
 -------------------------
@@ -63,6 +64,13 @@ cells, at the three corners and at the six crossings of
 prints the time until OUT stays within 5 mV of its final level, and a run
 ends at 200 ms, so 200 ms (power-up) and 199 ms (light step, which starts at
 1 ms) mean that OUT had not settled. The run took 1 min 35 s on 4 workers.
+
+The table below was made before the input bias current was halved and the
+SETTLE input was added, and the target was not rerun since. Its deck still
+powers up without SETTLE. For the circuit as it is, the recovery bench of the
+signoff run gives 51, 102 and 41 ms after power-up with SETTLE held for
+2 ms, and 146, 171 and 75 ms after the light step, at tt, ss_cold and
+ff_hot, with the core extracted.
 
 .. list-table:: Recovery time (ms)
    :header-rows: 1
