@@ -218,4 +218,4 @@ because their V_SG is largest there. Together with the OTA's own gate
 current on FB and the stack's 24 GΩ, it sets AO − FB at ff_cold.
 
 With C1 at 1.0 pF (four cap_cmim units), the pseudo-resistor's R·C1 stays
-between 15 and 26 ms at every crossing.
+between 16 and 26 ms at every crossing.

@@ -20,7 +20,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VCG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MRD l=76u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Rd triode, W/L for 0.2 V at 45 nA, 23 um2 for flicker at 1 kHz, keeps VRD at 136 mV at ff_hot_low (rd bench), well on D so the body halves the square-law term} 300 -70 0 0 0.2 0.2 {}
+T {Rd triode, W/L for 0.2 V at 45 nA, 23 um2 for flicker at 1 kHz, keeps VRD at 162 mV at ff_hot_low (rd bench), well on D so the body halves the square-law term} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=VRD}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=D}

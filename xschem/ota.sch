@@ -60,7 +60,7 @@ C {lab_pin.sym} 880 400 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 920 430 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 920 400 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {Miller capacitor, 0.29 pF, unity gain near 5.5 MHz with 0.5 pF (ota.toml), 71 deg in the loop} 440 -260 0 0 0.2 0.2 {}
+T {Miller capacitor, 0.6 pF, 72 to 74 deg in the loop at a gain of 25 (loop bench), unity gain near 4.9 MHz with 0.5 pF (ota.toml)} 440 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -230 0 1 {name=l37 lab=STAGE1}
 C {lab_pin.sym} 400 -170 0 1 {name=l38 lab=Z}
 C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=RZ w=0.5e-6 l=60e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
