@@ -397,29 +397,17 @@ C {lab_pin.sym} 1060 1570 0 1 {name=l231 lab=VRD}
 C {lab_pin.sym} 1060 1540 0 1 {name=l232 lab=TAIL}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=BYPASS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MFSS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bypass of MFS while SETTLE is high, minimum size so its charge on release is small} 40 1910 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1950 0 1 {name=lf1 lab=SINKR}
+T {ties SINKG to SINKRG, the level it holds in operation, while SETTLE is high, minimum size so its charge on release is small} 40 1910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1950 0 1 {name=lf1 lab=SINKRG}
 C {lab_pin.sym} -20 1980 0 0 {name=lf2 lab=BYPASS}
 C {lab_pin.sym} 20 2010 0 1 {name=lf3 lab=SINKG}
 C {lab_pin.sym} 20 1980 0 1 {name=lf4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1980 0 0 {name=MFSRS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bypass of MFSR while SETTLE is high, minimum size so its charge on release is small} 300 1910 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 1950 0 1 {name=lf5 lab=SINKR}
-C {lab_pin.sym} 240 1980 0 0 {name=lf6 lab=BYPASS}
-C {lab_pin.sym} 280 2010 0 1 {name=lf7 lab=SINKRG}
-C {lab_pin.sym} 280 1980 0 1 {name=lf8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1980 0 0 {name=MFCS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bypass of MFC while SETTLE is high, minimum size so its charge on release is small} 560 1910 0 0 0.2 0.2 {}
-C {lab_pin.sym} 540 1950 0 1 {name=lf9 lab=VCGR}
+T {ties VCG to VCGRG, the level it holds in operation, while SETTLE is high, see MFSS} 560 1910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 1950 0 1 {name=lf9 lab=VCGRG}
 C {lab_pin.sym} 500 1980 0 0 {name=lf10 lab=BYPASS}
 C {lab_pin.sym} 540 2010 0 1 {name=lf11 lab=VCG}
 C {lab_pin.sym} 540 1980 0 1 {name=lf12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1980 0 0 {name=MFCRS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bypass of MFCR while SETTLE is high, minimum size so its charge on release is small} 820 1910 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 1950 0 1 {name=lf13 lab=VCGR}
-C {lab_pin.sym} 760 1980 0 0 {name=lf14 lab=BYPASS}
-C {lab_pin.sym} 800 2010 0 1 {name=lf15 lab=VCGRG}
-C {lab_pin.sym} 800 1980 0 1 {name=lf16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1980 0 0 {name=MBIP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {BYPASS inverter for the tail switch} 1340 1910 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 1950 0 1 {name=lb1 lab=VDD}
