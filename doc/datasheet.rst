@@ -101,15 +101,13 @@ Control pins
      - normal operation
 
 Drive SETTLE high while VDD ramps and hold it for 2 ms after VDD is within
-range, then take it low. The OTA loop keeps 77.8° of margin or more with
+range, then take it low. The OTA loop keeps 77.9° of margin or more with
 SETTLE high (loop bench, signoff run), and no switch touches FB or shorts
-C1. OUT comes within 5 mV of its final level 49 ms after SETTLE falls at tt
-and 39 ms at ff_hot. At ss_cold it has not settled 98 ms after, because the
-bypassed filters return slowly at 0 °C, and OUT steps by 80 mV at tt, 13 mV
-at ss_cold and 46 mV at ff_hot as the fast mode ends (settle bench, signoff
-run). Both miss the project's limits of 50 ms and 20 mV, see Not met. The
-fast mode starts only with SETTLE. Nothing starts it after a large light
-step.
+C1. As the fast mode ends OUT steps by 3.6 mV at tt, 18.6 mV at ss_cold and
+8.7 mV at ff_hot, and it comes within 5 mV of its final level 24 ms after
+SETTLE falls at tt, 37 ms at ff_hot and 74 ms at ss_cold (settle bench,
+signoff run). The last misses the project's 50 ms, see Not met. The fast
+mode starts only with SETTLE. Nothing starts it after a large light step.
 
 Performance
 -----------
@@ -255,9 +253,9 @@ revision.
 
 The swing row sets its own amplitude for about 320 mVpp. ``make swing_max``
 raises it until THD reaches 1 %, see ``doc/long_runs.rst``. Over eight
-fixed-seed mismatch samples at tt, Zt at 5 kHz is at least 95.5 MΩ, THD at
-1.08 V at most 0.28 %, AO − FB at most 17.5 mV, and the quiescent OUT
-spreads with a sigma of 5.5 mV over sixteen samples.
+fixed-seed mismatch samples at tt, Zt at 5 kHz is at least 95.0 MΩ, THD at
+1.08 V at most 0.29 %, AO − FB at most 18.7 mV, and the quiescent OUT
+spreads with a sigma of 6.4 mV over sixteen samples.
 
 DC light
 --------
@@ -272,7 +270,7 @@ Recovery
 --------
 
 After power-up with SETTLE held for 2 ms, OUT comes within 5 mV of its final
-level in 51 ms at tt, 102 ms at ss_cold and 41 ms at ff_hot. After a 0 to
+level in 26 ms at tt, 76 ms at ss_cold and 39 ms at ff_hot. After a 0 to
 10 nA light step, which does not start the fast mode, it takes 146 ms at tt,
 171 ms at ss_cold and 75 ms at ff_hot (recovery bench, signoff run). Allow a
 settling time of this order in your system after a large change of light.
@@ -412,17 +410,9 @@ Not met
      - Why
    * - Settling after SETTLE falls
      - ≤ 50 ms
-     - 39 ms at ff_hot, 49 ms at tt, over 98 ms at ss_cold
-     - the bypassed filters return through diodes that carry femtoamps at
-       0 °C
-   * - Step of OUT as the fast mode ends
-     - ≤ 20 mV
-     - 13 mV at ss_cold, 46 mV at ff_hot, 80 mV at tt
-     - the stack's channel charge leaves onto FB
-   * - Recovery after power-up
-     - ≤ 100 ms
-     - 41 ms at ff_hot, 51 ms at tt, 102 ms at ss_cold
-     - the same slow return of the filters at ss_cold
+     - 24 ms at tt, 37 ms at ff_hot, 74 ms at ss_cold
+     - at ss_cold the sink's gate returns over about 40 ms from the level
+       SETTLE held it at
    * - Recovery after a light step
      - ≤ 100 ms
      - 75 ms at ff_hot, 146 ms at tt, 171 ms at ss_cold

@@ -244,6 +244,16 @@ taken out, FAST and BYPASS are plain minimum-length inverters of SETTLE, and
 the settle and recovery benches refuse an operating point whose FB sits more
 than 50 mV from DL.
 
+A second operating point failed where the first converged
+---------------------------------------------------------
+
+The loop bench at ss_cold solved its first operating point, and the ac
+analysis after it then failed every stepping method, although an ac analysis
+run first converged. The loop bench now resets the circuit before each
+analysis and applies its changes again. The whole-circuit benches also allow
+500 iterations for the first operating point (itl1), which let a copy of the
+failing deck converge.
+
 Fast mode switches that left nodes floating
 -------------------------------------------
 
@@ -253,29 +263,27 @@ returned the boost current to DL needed its own mirror. The switches now sit
 on the drain side, where an open switch leaves the sink's drain at VSS, and
 the last replica hangs from DLR, so the boost current never loads DL.
 
-Release of the fast mode steps OUT
-----------------------------------
+Bypass levels that stepped OUT at release
+-----------------------------------------
 
-When FAST falls, the stack's gates rise back to their normal level and the
-channel charge of the 24 stack units leaves into their nodes, part of it onto
-FB. OUT steps 80 mV at tt, 13 mV at ss_cold and 46 mV at ff_hot within 50 µs
-of the release (settle bench, extracted core), against the project's 20 mV.
-A slow release would let the stack return that charge while it still
-conducts, but every slow release tried needs a node driven by a nanoamp
-source, which loses the operating point (see above). A boost four times as
-large moved FB faster but stepped OUT 100 mV.
+The first bypass shorted each of the four filter diodes of inbias to its
+source. MSR was then diode connected, so SINKG and SINKRG sat where they sit
+in operation, but SINKR, VCGR and VCG sat about 130 mV lower. When SETTLE
+fell they returned through diodes that carry femtoamps, D and DL moved, and
+the capacitive gain passed the move to AO. OUT stepped 80 mV at tt within
+50 µs of the release and had not settled 98 ms after it at ss_cold (settle
+bench, extracted core). The stack's channel charge had been suspected first.
+Two switches now tie SINKG to SINKRG and VCG to VCGRG, the levels that the
+matched filter diodes give them in operation, and the replica branch keeps
+its own levels. The step fell to 3.6 mV and the settling to 24 ms at tt
+(settle bench in the signoff run, extracted core).
 
-The bias filters recover slowly at ss_cold after SETTLE
--------------------------------------------------------
-
-SETTLE bypasses the four filter diodes of inbias. MSR is then diode
-connected, so SINKG and SINKRG sit at the level they hold in normal mode, but
-SINKR, VCGR and VCG sit about 130 mV lower. After the release they return
-through diodes that carry femtoamps at ss_cold, and DL drifts by about 10 mV
-over the next 60 ms, which the capacitive gain passes to AO. OUT has not
-settled 98 ms after SETTLE falls at ss_cold. The servo's tail slewed its
-30 pF too slowly for a 2 ms SETTLE at ss_cold (7.6 nA), so SETTLE also adds
-about 1 µA, the core current, to the tail.
+At ss_cold SINKG still sits 4 mV below SINKRG in operation, because the two
+filter diodes' drops do not match to the millivolt at femtoamps. After the
+release SINKG returns over about 40 ms, I_B moves by about 2 %, and D by
+3 mV, which keeps OUT outside 5 mV for about 74 ms. The servo's tail also
+slewed its 30 pF too slowly for a 2 ms SETTLE at ss_cold (7.6 nA), so SETTLE
+adds about 1 µA, the core current, to the tail.
 
 Layout traps met
 ----------------

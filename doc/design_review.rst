@@ -95,7 +95,7 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        the operating point, rows ``recovery_power`` and ``recovery_light``,
        and ``make recovery_crossings`` (``doc/long_runs.rst``). Recovery
        after a light step takes over 100 ms at tt and ss_cold.
-     - built, fb_leakage and recovery pending
+     - built, fb_leakage and recovery_light pending
    * - 9
      - At ff, 70 °C and 1.08 V the input stack is tightest.
      - minor
@@ -154,7 +154,7 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        44 GΩ over the corners. Recovery is still over 100 ms.
      - rows ``phase_flat``, ``function``, ``recovery_power`` and
        ``recovery_light``, ``pseudores_iv.sp`` at every corner
-     - built, recovery pending
+     - built, recovery_light pending
    * - 14
      - FB's gate current is ten times its budget and sets AO 150 mV off FB.
      - serious
@@ -249,7 +249,7 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        at four units and twice the replica current keep R_pr·C1 near 20 ms
        with half the AO − FB.
      - rows ``settle_ms`` and ``settle_step_mv`` at every corner
-     - built, missed at some corners (``signoff/pending``)
+     - built, settle_ms missed at ss_cold (``signoff/pending``)
    * - 26
      - A threshold element across C1 still leaves about 4·R_pr·C1 of
        recovery after a light step.

@@ -68,7 +68,7 @@ ends at 200 ms, so 200 ms (power-up) and 199 ms (light step, which starts at
 The table below was made before the input bias current was halved and the
 SETTLE input was added, and the target was not rerun since. Its deck still
 powers up without SETTLE. For the circuit as it is, the recovery bench of the
-signoff run gives 51, 102 and 41 ms after power-up with SETTLE held for
+signoff run gives 26, 76 and 39 ms after power-up with SETTLE held for
 2 ms, and 146, 171 and 75 ms after the light step, at tt, ss_cold and
 ff_hot, with the core extracted.
 

@@ -47,8 +47,8 @@ falls from 14 to 23 GΩ to 43 to 108 MΩ over the corners
 (`benches/blocks/pseudores_iv.sp`, schematic). The four filter diodes of the
 sink and gate bias are bypassed, and the servo that sets Rd's gate gets
 about 1 µA more tail current. No switch
-touches FB or shorts C1, and the OTA loop keeps at least 77.7° of margin in
-this mode (row ``stability_settle``). The fast mode ends with SETTLE. Nothing
+touches FB or shorts C1, and the OTA loop keeps at least 77.9° of margin in
+this mode (row `stability_settle`). The fast mode ends with SETTLE. Nothing
 starts it without SETTLE yet, so after a large light step OUT recovers
 through the pseudo-resistor alone (see the recovery rows below).
 
@@ -93,7 +93,7 @@ the sizes.
 | THD at 1.08 V (%) | ≤ 1 | 0.25 |  | 0.34 |  | 0.19 |  |
 | pulse Zt (MΩ) | ≥ 50 | 110.5 |  | 134.4 |  | 93.4 |  |
 | OTA loop phase margin (°) | ≥ 60 | 73.1 |  | 74.0 |  | 72.1 |  |
-| OTA loop phase margin with SETTLE high (°) | ≥ 60 | 77.8 |  | 78.0 |  | 79.0 |  |
+| OTA loop phase margin with SETTLE high (°) | ≥ 60 | 77.9 |  | 78.0 |  | 79.1 |  |
 | start-up after a 1 µs ramp (µs) | ≤ 100 | 6.81 |  | 7.44 |  | 6.69 |  |
 | Zt with 10 nA of light (MΩ) | 50 to 150 | 111.6 |  | 136.0 |  | 96.2 |  |
 | bandwidth with 10 nA of light (kHz) | ≥ 50 | 125 |  | 106 |  | 141 |  |
@@ -104,15 +104,14 @@ the sizes.
 | AO − FB (mV) | ±50 | 16.8 |  | 5.8 |  | 28.1 |  |
 | servo phase margin (°) | ≥ 60 | 95.9 |  | 93.3 |  | 104.4 |  |
 | input noise at 1 kHz (fA/√Hz) | ≤ 250 | 194 | 179 | 163 | 151 | 239 | 221 |
-| settling after SETTLE falls (ms) | ≤ 50 | 48.8 |  | 98, missed |  | 38.9 |  |
-| step of OUT as FAST falls (mV) | ≤ 20 | 80, missed |  | 12.5 |  | 46, missed |  |
-| recovery after power-up with SETTLE (ms) | ≤ 100 | 50.8 |  | 102.2, missed |  | 40.9 |  |
+| settling after SETTLE falls (ms) | ≤ 50 | 23.6 |  | 74.3, missed |  | 36.7 |  |
+| step of OUT as FAST falls (mV) | ≤ 20 | 3.6 |  | 18.6 |  | 8.7 |  |
+| recovery after power-up with SETTLE (ms) | ≤ 100 | 25.7 |  | 76.3 |  | 38.7 |  |
 | recovery after a light step (ms) | ≤ 100 | 146, missed |  | 171, missed |  | 75.4 |  |
 
 After a 1 ms ramp the core has settled before the supply reaches 90 %, so
-the start-up row reads 0 there at every corner. A settling figure of 98 ms
-means that OUT had not settled by the end of the 100 ms run. Some rows hold
-at one corner or in mismatch samples only.
+the start-up row reads 0 there at every corner. Some rows hold at one corner
+or in mismatch samples only.
 
 | Row | Limit | Where | Figure |
 |---|---|---|---|
@@ -121,10 +120,10 @@ at one corner or in mismatch samples only.
 | servo tail over gate currents | ≥ 5 | ff_hot | 7.05 |
 | AO − FB (mV) | ±50 | ff, 0 °C, 1.08 V, bcs | 41.3 |
 | VRD (mV) | ≥ 100 | ss, 70 °C, 1.08 V, wcs | 122.5 |
-| THD at 1.08 V, worst of 8 samples (%) | ≤ 1 | tt | 0.28 |
-| Zt at 5 kHz, lowest of 8 samples (MΩ) | ≥ 50 | tt | 95.5 |
-| AO − FB, largest of 8 samples (mV) | ±50 | tt | 17.5 |
-| quiescent OUT, sigma of 16 samples (mV), stretch | ≤ 10 | tt | 5.55 |
+| THD at 1.08 V, worst of 8 samples (%) | ≤ 1 | tt | 0.29 |
+| Zt at 5 kHz, lowest of 8 samples (MΩ) | ≥ 50 | tt | 95.0 |
+| AO − FB, largest of 8 samples (mV) | ±50 | tt | 18.7 |
+| quiescent OUT, sigma of 16 samples (mV), stretch | ≤ 10 | tt | 6.43 |
 | input noise at 5 kHz (fA/√Hz), stretch | ≤ 150 | tt | 120.0 |
 | input noise from 10 Hz to 10 kHz, model (pA), stretch | ≤ 15 | tt, ss_cold, ff_hot | 19.3, 16.3, 23.0, missed |
 
@@ -171,8 +170,7 @@ On a fresh machine, from the project's root:
     make test    # measurement tests, then signoff run on every configuration
 
 `make sim` ends by naming the benches with a missed row, and exits non-zero
-while any row is missed at tt (today the settle step and the light-step
-recovery).
+while any row is missed at tt (today the light-step recovery).
 
 `.ci/run` installs what the project uses and then runs `make test`. The
 Python packages go into a virtual environment in `build/venv`, which the
