@@ -23,9 +23,10 @@ iph in 0 dc 0
 vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0)
 rsettle settle_drive settle 1k
 
-* Allow 500 iterations for the operating point and each stepping step, as the other benches
-* of the whole circuit. The tighter abstol of the transient is set after the
-* operating point, which does not converge with it.
+* Allow 500 iterations for the operating point and for each step of gmin and
+* source stepping, as the other benches of the whole circuit. The tighter
+* abstol of the transient is set after the operating point, which does not
+* converge with it.
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Read the final level from the operating point with SETTLE low

@@ -56,7 +56,7 @@ def main(path):
 
     # Replica current, 2 nA a tap at tt
     sheet.mos(PMOS, 0, 0, "MPREF", "nd", "VBP", "VDD", "VDD", "l=40u w=2u ng=1",
-              "1/10 of the core's PMOS, about 200 nA, twice the old stack current for 23 GOhm at tt")
+              "1/10 of the core's PMOS W/L, about 130 nA at tt, twice the old stack current for 23 GOhm")
     sheet.mos(NMOS, PITCH, 0, "MND", "nd", "nd", "VSS", "VSS", "l=8u w=8u ng=1",
               "sink reference, 1/50 to each tap sink")
 
@@ -71,7 +71,7 @@ def main(path):
         sheet.mos(PMOS, x, 400, f"MG{k}", f"g{k}", f"g{k}", reference, reference, "l=4u w=30u ng=100",
                   "100 stack units in parallel, sets the stack's V_SG")
         sheet.mos(NMOS, x, 600, f"MS{k}", f"g{k}", "nd", "VSS", "VSS", "l=56u w=1u ng=1",
-                  "2.7 nA at tt, follows the core current")
+                  "about 2.3 nA at tt, follows the core current")
 
     # Balanced pairs, each half three units in series from its outer node
     for k in range(1, SECTIONS + 1):
