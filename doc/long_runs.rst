@@ -66,11 +66,10 @@ ends at 200 ms, so 200 ms (power-up) and 199 ms (light step, which starts at
 1 ms) mean that OUT had not settled. The run took 1 min 35 s on 4 workers.
 
 The table below was made before the input bias current was halved and the
-SETTLE input was added, and the target was not rerun since. Its deck still
-powers up without SETTLE. For the circuit as it is, the recovery bench of the
-signoff run gives 26, 76 and 39 ms after power-up with SETTLE held for
-2 ms, and 146, 171 and 75 ms after the light step, at tt, ss_cold and
-ff_hot, with the core extracted.
+SETTLE input was added, and the target was not rerun since. For the circuit
+as it is, the recovery bench of the signoff run gives 26, 76 and 39 ms after
+power-up with SETTLE held for 2 ms, and 146, 171 and 75 ms after the light
+step, at tt, ss_cold and ff_hot, with the core extracted.
 
 .. list-table:: Recovery time (ms)
    :header-rows: 1
