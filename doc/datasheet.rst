@@ -262,7 +262,7 @@ DC light
 
 DC light up to 10 nA leaves the signal path working. With 10 nA, Zt at 5 kHz
 rises by 6 to 19 %, because Rd's small-signal resistance grows with its
-drop, and the bandwidth stays above 100 kHz. The pseudo-resistor absorbs the
+drop, and the bandwidth stays above 100 kHz (ac bench, signoff run). The pseudo-resistor absorbs the
 DC level, so OUT carries the signal and not the light level, but it gets
 there slowly after a step (see Recovery).
 

@@ -244,6 +244,16 @@ taken out, FAST and BYPASS are plain minimum-length inverters of SETTLE, and
 the settle and recovery benches refuse an operating point whose FB sits more
 than 50 mV from DL.
 
+Settle and recovery read a failed operating point as the final level
+-------------------------------------------------------------------
+
+The first settle bench took OUT's final level from an operating point that
+ran with abstol at 1e-14. Every stepping method failed, ngspice fell back to
+a short transient, and the bench read 14 mV at ss_cold as OUT's final level.
+The operating points now run with the default abstol, which the transients
+tighten afterwards, and both benches stop with an error when FB sits more
+than 50 mV from DL, which a railed fallback shows.
+
 A second operating point failed where the first converged
 ---------------------------------------------------------
 

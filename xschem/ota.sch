@@ -74,4 +74,4 @@ C {ipin.sym} -400 -140 0 0 {name=p4 lab=INN}
 C {opin.sym} -400 -120 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=VBN}
 C {opin.sym} -400 -80 0 0 {name=p7 lab=STAGE1}
-T {STAGE1 is the first stage output, node X in the notes, brought out for the saturation detector} -380 -90 0 0 0.2 0.2 {}
+T {STAGE1 is the first stage output, node X in the notes, brought out for a saturation detector and not yet used at the top level} -380 -90 0 0 0.2 0.2 {}
