@@ -295,6 +295,32 @@ release SINKG returns over about 40 ms, I_B moves by about 2 %, and D by
 slewed its 30 pF too slowly for a 2 ms SETTLE at ss_cold (7.6 nA), so SETTLE
 adds about 1 µA, the core current, to the tail.
 
+The operating point at ss_cold converges by chance
+-------------------------------------------------
+
+The sixth recovery attempt put a saturation detector with a clamped hold
+timer in the circuit (doc/attempts/recovery-6.txt). In scratch decks with the
+schematic core it tripped within 4 µs of a light step and OUT settled in
+22 ms at tt. In the signoff sims the operating point then failed at ss_cold
+and ff_hot. A copy of the ss_cold recovery deck showed why. The first
+iteration and both gmin stepping methods fail for the design as it stands
+too, and only source stepping finds the operating point. Removing the
+detector again but keeping the settle cell's NAND in place of its inverter
+was enough to make source stepping fail. Nodesets on the eleven main nodes
+let source stepping finish, and nodesets on every node let the first
+iteration converge. Any change to the circuit can therefore move an
+operating point at ss_cold to the fallback transient, which in the power-up
+benches starts from their supply's value at 0 s, that is 0 V. A detector
+needs a sturdier operating point first, for example nodesets that each bench
+takes from a converged solution at its corner.
+
+The hold's end also stopped the transient with timestep too small at the
+bias core's degeneration node, although nothing in the core moved. Tighter
+truncation error control (trtol=1) or first-order integration let it pass.
+A detector sink at a quarter of the replica's current did not trip at ff_hot,
+because M6 keeps about 40 % of its current while M7 sits in triode, and at
+half the current the pulse row may have tripped it at ss_cold.
+
 Layout traps met
 ----------------
 

@@ -255,9 +255,11 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        recovery after a light step.
      - serious
      - A detector on the OTA's first-stage output with a hold of 1 to 2 ms
-       was built and taken out again, because its hold node floats while
-       the operating point's source stepping has the supply low, and every
-       ss_cold run then lost its operating point (``doc/design_notes.rst``).
+       was built twice and taken out twice. The first hold node floated
+       while source stepping had the supply low. The second, clamped so no
+       node hangs on a nanoamp, settled a light step in 22 ms at tt in a
+       scratch deck, but the operating points at ss_cold and ff_hot then
+       fell back to a transient one (``doc/design_notes.rst``).
      - row ``recovery_light`` at every corner without SETTLE
      - not built, listed in ``signoff/pending``
    * - 27
