@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy pytest klayout==0.30.12
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout pictures plots rules sim test unit signoff crossings swing_max recovery_crossings clean
+.PHONY: all venv netlist layout pictures plots rules sim test unit signoff crossings swing_max recovery_crossings chopper_trial clean
 
 all: netlist
 
@@ -111,6 +111,10 @@ swing_max: netlist $(PYTHON)
 # Run the recovery bench at the crossings
 recovery_crossings: netlist $(PYTHON)
 	$(PYTHON) scripts/recovery_crossings
+
+# Run the chopped OTA's decision run on mismatch samples at ff_hot and ss_cold
+chopper_trial: netlist
+	scripts/chopper_trial 4
 
 # Run the measurement tests, then the sign-off on every configuration
 test: netlist unit rules signoff

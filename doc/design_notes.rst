@@ -321,6 +321,40 @@ A detector sink at a quarter of the replica's current did not trip at ff_hot,
 because M6 keeps about 40 % of its current while M7 sits in triode, and at
 half the current the pulse row may have tripped it at ss_cold.
 
+The chopped OTA fails its decision run
+-------------------------------------
+
+The trial deck ``benches/blocks/chopper_trial.sp`` copies the OTA's devices
+and adds a chopper of minimum transmission gates at the pair's gates and one
+between the pair's drains and the mirror, clocked at 500 kHz with two phases
+that never overlap. ``scripts/chopper_trial`` runs it on the whole circuit
+(schematic netlists) at ff_hot and ss_cold on mismatch samples 1 to 8. Each
+run chops for 40 periods and then averages the current into FB and reads
+OUT's peak-to-peak over the next 20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current into FB, pA
+     - Ripple at OUT, mVpp
+   * - ff_hot
+     - −181 to −243
+     - 96 to 584
+   * - ss_cold
+     - −90 to −100
+     - 74 to 253
+
+The gates of the pair are a switched capacitor between FB and DL, so about
+0.2 to 0.5 fC leaves FB every period. Keeping AO − FB within ±50 mV allows at
+most 50 mV over R_pr, about 3.6 pA, and the stack carries at most about 15 pA
+before AO rails. The ripple is the pair's offset chopped into a square wave,
+25 times larger at AO and hardly filtered at 500 kHz. It also holds a drift
+of about 8 mV over the 20 periods, which the current into FB drives through
+C1. Both figures miss the decision's bounds (±50 mV, 5 mVpp) by more than ten
+times at both corners, so the chopped OTA is not built. At tt without
+mismatch the same deck reads −208 pA and 17 mVpp.
+
 Layout traps met
 ----------------
 

@@ -288,6 +288,8 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - The chopper's decision run cannot see its largest ripple without
        mismatch.
      - minor
-     - Belongs to the chopped OTA's decision run, which is not made yet.
-     - none yet
-     - not built, listed in ``signoff/pending``
+     - The decision run chops the whole circuit on mismatch samples 1 to 8
+       at ff_hot and ss_cold and judges the worst sample.
+     - ``scripts/chopper_trial`` on ``benches/blocks/chopper_trial.sp``
+     - run, the chopped OTA missed both bounds and is not built
+       (``doc/design_notes.rst``, ``signoff/pending``)
