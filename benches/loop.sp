@@ -12,18 +12,22 @@ cload out 0 2p
 vsettle settle_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
 rsettle settle_drive settle 1k
 
+* PD held low through 1 kOhm with 10 ns edges
+vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rpd pd_drive pd 1k
+
 * Wire the leaves as the top level does, with each loop broken at a MOS gate.
 * A 1e15 H inductor closes the loop at DC, so the operating point is unchanged,
 * and the AC test source drives the gate through 1 F. The inductor must stay
 * open against FB's impedance, which is near 100 GOhm at 0.1 Hz at ss and 0 C.
-xbias vdd 0 vbn vbp bias_gm
-xinbias vdd 0 vbn vbp in vcg vrd replica sense bypass inbias
+xbias vdd 0 vbn vbp off on bias_gm
+xinbias vdd 0 vbn vbp in vcg vrd replica sense bypass off on inbias
 xcg vdd 0 in vcg vrd vbn d dl dlr cgstage
 xota vdd 0 dl inn ao vbn stage1 ota
 xcap vdd 0 ao fb capfb
-xpseudo vdd 0 vbp ao fb dlr fast pseudores
-xsettle vdd 0 settle fast bypass settle
-xbuf vdd 0 ao out vbn buffer
+xpseudo vdd 0 vbp ao fb dlr fast on off pseudores
+xsettle vdd 0 settle pd fast bypass on off stage1 settle
+xbuf vdd 0 ao out vbn off buffer
 
 * Servo loop break, REPLICA to SENSE
 lservo replica sense 1e15
@@ -48,6 +52,9 @@ cw_fb fb 0 10f
 cw_ao ao 0 8f
 cw_out out 0 10f
 cw_settle settle 0 5f
+cw_pd pd 0 5f
+cw_off off 0 20f
+cw_on on 0 10f
 cw_fast fast 0 20f
 cw_bypass bypass 0 10f
 cw_stage1 stage1 0 3f

@@ -121,7 +121,21 @@ def settle():
     })
 
 
-BENCHES = {"ac": ac, "noise": noise, "swing": swing, "loop": loop, "recovery": recovery, "settle": settle}
+# Length of the run in benches/power_down.sp
+POWER_DOWN_RUN = 0.21
+
+
+def power_down():
+    """Time from SETTLE falling after a wake-up until OUT stays within 5 mV of its level."""
+    final, release = measure.read_numbers(folder() / "power_down_finals.txt", 2)
+    table = measure.read_table(folder() / "power_down_out.txt", 2)
+    measure.report({
+        "wake_ms": 1e3 * measure.settling_time(table[:, 0], table[:, 1], final, 5e-3, release, POWER_DOWN_RUN),
+    })
+
+
+BENCHES = {"ac": ac, "noise": noise, "swing": swing, "loop": loop, "recovery": recovery, "settle": settle,
+           "power_down": power_down}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -5,12 +5,16 @@
 
 * Supply and load
 vdd vdd 0 {vdd}
-xdut vdd 0 in out settle distia
+xdut vdd 0 in out settle pd distia
 
 * SETTLE held low through 1 kOhm with 10 ns edges
 vsettle settle_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
 rsettle settle_drive settle 1k
 cload out 0 2p
+
+* PD held low through 1 kOhm with 10 ns edges
+vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rpd pd_drive pd 1k
 
 * Photodiode under 10 nA of DC light, stepped up by 0.5 nA and then by 1 nA, 2 us edges
 xdiode in 0 photodiode

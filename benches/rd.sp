@@ -8,8 +8,8 @@ xdiode in 0 photodiode
 iph in 0 dc 0
 
 * Wire the bias and input stage as the top level does, with a meter on the sink current
-xbias vdd 0 vbn vbp bias_gm
-xinbias vdd 0 vbn vbp sink vcg vrd replica replica 0 inbias
+xbias vdd 0 vbn vbp 0 vdd bias_gm
+xinbias vdd 0 vbn vbp sink vcg vrd replica replica 0 0 vdd inbias
 vsink in sink 0
 vvrd vrd vrd_cg 0
 xcg vdd 0 in vcg vrd_cg vbn d dl dlr cgstage

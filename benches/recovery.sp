@@ -2,24 +2,19 @@
 
 .include ../netlist/distia.spice
 .include photodiode.spice
+.include supply_ramp.spice
 
-* Supply ramp from 0 V over 10 us, then points every microsecond to 60 us.
-* Each point cuts the time step while the bias core starts. With the ramp's
-* two points alone the transient stops with timestep too small at the core's
-* degeneration node.
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd}
-+ 11u {vdd} 12u {vdd} 13u {vdd} 14u {vdd} 15u {vdd} 16u {vdd} 17u {vdd} 18u {vdd} 19u {vdd} 20u {vdd}
-+ 21u {vdd} 22u {vdd} 23u {vdd} 24u {vdd} 25u {vdd} 26u {vdd} 27u {vdd} 28u {vdd} 29u {vdd} 30u {vdd}
-+ 31u {vdd} 32u {vdd} 33u {vdd} 34u {vdd} 35u {vdd} 36u {vdd} 37u {vdd} 38u {vdd} 39u {vdd} 40u {vdd}
-+ 41u {vdd} 42u {vdd} 43u {vdd} 44u {vdd} 45u {vdd} 46u {vdd} 47u {vdd} 48u {vdd} 49u {vdd} 50u {vdd}
-+ 51u {vdd} 52u {vdd} 53u {vdd} 54u {vdd} 55u {vdd} 56u {vdd} 57u {vdd} 58u {vdd} 59u {vdd} 60u {vdd})
-xdut vdd 0 in out settle distia
+xdut vdd 0 in out settle pd distia
 
 * SETTLE through 1 kOhm. The power-up follows VDD up and holds it for T_SETTLE =
 * 2 ms after VDD is in range, then drops it in 10 ns. The light step runs with SETTLE low.
 vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0)
 rsettle settle_drive settle 1k
 cload out 0 2p
+
+* PD held low through 1 kOhm with 10 ns edges
+vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rpd pd_drive pd 1k
 xdiode in 0 photodiode
 iph in 0 dc 0 pulse(0 0 1 2u 2u 1 2)
 
@@ -65,6 +60,12 @@ wrdata recovery_power_fast.txt v(xdut.fast)
 alter @vdd[pwl] = [ 0 $&op1.v(vdd) 1 $&op1.v(vdd) ]
 alter @iph[pulse] = [ 0 10n 1m 2u 2u 1 2 ]
 alter @vsettle[pwl] = [ 0 0 1 0 ]
+
+* Go back to the default abstol, because this transient starts from an
+* operating point, which fell back to a transient one at ss_cold with the
+* tighter abstol. A scratch copy read the same light_ms with either at tt and
+* ss_cold.
+option abstol=1e-12
 tran 10u 200m 0 10u
 wrdata recovery_light.txt v(out)
 .endc

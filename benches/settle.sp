@@ -2,18 +2,9 @@
 
 .include ../netlist/distia.spice
 .include photodiode.spice
+.include supply_ramp.spice
 
-* Supply ramp from 0 V over 10 us, then points every microsecond to 60 us.
-* Each point cuts the time step while the bias core starts. With the ramp's
-* two points alone the transient stops with timestep too small at the core's
-* degeneration node.
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd}
-+ 11u {vdd} 12u {vdd} 13u {vdd} 14u {vdd} 15u {vdd} 16u {vdd} 17u {vdd} 18u {vdd} 19u {vdd} 20u {vdd}
-+ 21u {vdd} 22u {vdd} 23u {vdd} 24u {vdd} 25u {vdd} 26u {vdd} 27u {vdd} 28u {vdd} 29u {vdd} 30u {vdd}
-+ 31u {vdd} 32u {vdd} 33u {vdd} 34u {vdd} 35u {vdd} 36u {vdd} 37u {vdd} 38u {vdd} 39u {vdd} 40u {vdd}
-+ 41u {vdd} 42u {vdd} 43u {vdd} 44u {vdd} 45u {vdd} 46u {vdd} 47u {vdd} 48u {vdd} 49u {vdd} 50u {vdd}
-+ 51u {vdd} 52u {vdd} 53u {vdd} 54u {vdd} 55u {vdd} 56u {vdd} 57u {vdd} 58u {vdd} 59u {vdd} 60u {vdd})
-xdut vdd 0 in out settle distia
+xdut vdd 0 in out settle pd distia
 cload out 0 2p
 xdiode in 0 photodiode
 iph in 0 dc 0
@@ -22,6 +13,10 @@ iph in 0 dc 0
 * after VDD is in range (10 us), then falls in 10 ns at 2.01 ms.
 vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0)
 rsettle settle_drive settle 1k
+
+* PD held low through 1 kOhm with 10 ns edges
+vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rpd pd_drive pd 1k
 
 * Allow 500 iterations for the operating point and for each step of gmin and
 * source stepping, as the other benches of the whole circuit. The tighter

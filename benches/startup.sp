@@ -6,12 +6,16 @@
 * Supply ramp from 0 V. The DC value serves the operating point, the ramp the transient.
 .param tramp=1e-3
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-xdut vdd 0 in out settle distia
+xdut vdd 0 in out settle pd distia
 
 * SETTLE held low through 1 kOhm with 10 ns edges
 vsettle settle_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
 rsettle settle_drive settle 1k
 cload out 0 2p
+
+* PD held low through 1 kOhm with 10 ns edges
+vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rpd pd_drive pd 1k
 xdiode in 0 photodiode
 
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's

@@ -8,7 +8,11 @@ Block decks are in ``benches/blocks``, run with
 ``scripts/block_sim DECK CORNER`` on the schematic netlists. Whole-circuit
 figures come from the signoff run of ``signoff/distia.toml``, in which
 cgstage, ota and capfb are simulated from their extracted layouts and the
-other cells from their schematics.
+other cells from their schematics. That run predates the power-down
+switches. In the signoff run with them, Zt, bandwidth and noise at tt and
+ss_cold moved by under 1 %, and at ff_hot by up to 4 % (Zt at 5 kHz 94.7
+instead of 90.8 MΩ, noise at 5 kHz 134 instead of 137 fA/√Hz), so the
+README's results table is the current one.
 
 Input bias current and ratio
 ----------------------------

@@ -58,6 +58,9 @@ Ports
    * - SETTLE
      - input
      - CMOS on VDD, active high, no internal pull, see Control pins
+   * - PD
+     - input
+     - CMOS on VDD, active high, no internal pull, see Control pins
 
 Operating conditions
 --------------------
@@ -99,15 +102,31 @@ Control pins
    * - SETTLE
      - low
      - normal operation
+   * - PD
+     - high
+     - power-down: every bias current stops, VBP and VRD go to VDD, VBN to
+       VSS, the filter nodes are discharged, the pseudo-resistor's divider
+       opens, and AO, OUT and the OTA's first stage go to their rails
+   * - PD
+     - low
+     - normal operation
 
 Drive SETTLE high while VDD ramps and hold it for 2 ms after VDD is within
-range, then take it low. The OTA loop keeps 77.9° of margin or more with
+range, then take it low. The OTA loop keeps 78.0° of margin or more with
 SETTLE high (loop bench, signoff run), and no switch touches FB or shorts
-C1. As the fast mode ends OUT steps by 3.6 mV at tt, 18.6 mV at ss_cold and
-8.7 mV at ff_hot, and it comes within 5 mV of its final level 24 ms after
-SETTLE falls at tt, 37 ms at ff_hot and 74 ms at ss_cold (settle bench,
+C1. As the fast mode ends OUT steps by 2.9 mV at tt, 17.7 mV at ss_cold and
+16.8 mV at ff_hot, and it comes within 5 mV of its final level 24 ms after
+SETTLE falls at tt, 41 ms at ff_hot and 75 ms at ss_cold (settle bench,
 signoff run). The last misses the project's 50 ms, see Not met. The fast
 mode starts only with SETTLE. Nothing starts it after a large light step.
+
+To power the block down, take PD high. SETTLE may stay low. To wake it, take
+SETTLE high, then PD low, and take SETTLE low 5 ms after PD. The bias core
+starts again by itself. OUT then comes within 5 mV of its level 27.9 ms after
+SETTLE falls at tt, 41.3 ms at ff_hot and 98.0 ms at ss_cold (power-down bench,
+signoff run), and the last misses the project's 50 ms, see Not met. In
+power-down the block draws 4.1 nA at tt and 70.7 nA at ff_hot, read over a
+millisecond after 18 ms of power-down.
 
 Performance
 -----------
@@ -133,39 +152,39 @@ revision.
      - Max
    * - Transimpedance at 5 kHz (MΩ)
      - ≥ 50
-     - 114.1
-     - 100.7
-     - 90.8
-     - 90.8
-     - 114.1
+     - 114.2
+     - 100.8
+     - 94.7
+     - 94.7
+     - 114.2
    * - Transimpedance at 5 kHz, model (MΩ)
      -
-     - 113.8
-     - 100.4
-     - 90.4
-     - 90.4
-     - 113.8
+     - 113.9
+     - 100.5
+     - 94.4
+     - 94.4
+     - 113.9
    * - Transimpedance with 10 nA of DC light (MΩ)
      - 50 to 150
-     - 136.0
-     - 111.6
-     - 96.2
-     - 96.2
-     - 136.0
+     - 136.3
+     - 111.7
+     - 101.2
+     - 101.2
+     - 136.3
    * - Bandwidth with the 1 pF photodiode (kHz)
      - ≥ 50
      - 108
      - 125
-     - 138
+     - 134
      - 108
-     - 138
+     - 134
    * - Bandwidth with 10 nA of DC light (kHz)
      - ≥ 50
-     - 106
+     - 105
      - 125
-     - 141
-     - 106
-     - 141
+     - 137
+     - 105
+     - 137
    * - Phase departure from 1 kHz, 100 Hz to 5 kHz (°)
      - ≤ 10
      - 3.8
@@ -177,23 +196,23 @@ revision.
      - ≤ 250
      - 107
      - 120
-     - 137
+     - 134
      - 107
-     - 137
+     - 134
    * - Input noise at 5 kHz, model (fA/√Hz)
      -
      - 105
      - 118
-     - 138
+     - 135
      - 105
-     - 138
+     - 135
    * - Input noise at 1 kHz (fA/√Hz)
      - ≤ 250
      - 163
      - 194
-     - 239
+     - 238
      - 163
-     - 239
+     - 238
    * - Input noise from 10 Hz to 10 kHz, model (pA)
      - ≤ 15, stretch
      - 16.3
@@ -210,39 +229,46 @@ revision.
      - 322
    * - THD of that swing (%)
      - ≤ 1
-     - 0.34
-     - 0.25
-     - 0.19
-     - 0.19
-     - 0.34
+     - 0.36
+     - 0.26
+     - 0.21
+     - 0.21
+     - 0.36
    * - Transimpedance of light pulses (MΩ)
      - ≥ 50
-     - 134.4
-     - 110.5
-     - 93.4
-     - 93.4
-     - 134.4
+     - 134.5
+     - 110.7
+     - 98.4
+     - 98.4
+     - 134.5
    * - OTA loop phase margin (°)
      - ≥ 60
-     - 74.0
-     - 73.1
+     - 74.1
+     - 73.2
      - 72.1
      - 72.1
-     - 74.0
+     - 74.1
    * - Worst gain from VDD to OUT, 100 Hz to 10 kHz
      - ≤ 2
-     - 1.32
+     - 1.36
      - 1.15
      - 1.07
      - 1.07
-     - 1.32
+     - 1.36
    * - Start-up of the bias core after a 1 µs ramp (µs)
      - ≤ 100
      - 7.44
      - 6.81
-     - 6.69
-     - 6.69
+     - 6.70
+     - 6.70
      - 7.44
+   * - OUT in power-down (mV)
+     - ±50
+     - 0.0000
+     - 0.0002
+     - 0.010
+     - 0.0000
+     - 0.010
    * - Supply current (µA)
      - ≤ 40
      -
@@ -250,18 +276,25 @@ revision.
      -
      -
      -
+   * - Supply current in power-down (nA)
+     - ≤ 100 at ff_hot
+     - 0.38
+     - 4.1
+     - 70.7
+     - 0.38
+     - 70.7
 
 The swing row sets its own amplitude for about 320 mVpp. ``make swing_max``
 raises it until THD reaches 1 %, see ``doc/long_runs.rst``. Over eight
-fixed-seed mismatch samples at tt, Zt at 5 kHz is at least 95.0 MΩ, THD at
-1.08 V at most 0.29 %, AO − FB at most 18.7 mV, and the quiescent OUT
-spreads with a sigma of 6.4 mV over sixteen samples.
+fixed-seed mismatch samples at tt, Zt at 5 kHz is at least 96.4 MΩ, THD at
+1.08 V at most 0.31 %, AO − FB at most 17.3 mV, and the quiescent OUT
+spreads with a sigma of 6.3 mV over sixteen samples.
 
 DC light
 --------
 
 DC light up to 10 nA leaves the signal path working. With 10 nA, Zt at 5 kHz
-rises by 6 to 19 %, because Rd's small-signal resistance grows with its
+rises by 7 to 19 %, because Rd's small-signal resistance grows with its
 drop, and the bandwidth stays above 100 kHz (ac bench, signoff run). The pseudo-resistor absorbs the
 DC level, so OUT carries the signal and not the light level, but it gets
 there slowly after a step (see Recovery).
@@ -270,9 +303,9 @@ Recovery
 --------
 
 After power-up with SETTLE held for 2 ms, OUT comes within 5 mV of its final
-level in 26 ms at tt, 76 ms at ss_cold and 39 ms at ff_hot. After a 0 to
+level in 26 ms at tt, 77 ms at ss_cold and 43 ms at ff_hot. After a 0 to
 10 nA light step, which does not start the fast mode, it takes 146 ms at tt,
-171 ms at ss_cold and 75 ms at ff_hot (recovery bench, signoff run). Allow a
+167 ms at ss_cold and 77 ms at ff_hot (recovery bench, signoff run). Allow a
 settling time of this order in your system after a large change of light.
 
 Model
@@ -296,23 +329,23 @@ corner (``build/signoff/distia/spec/model/CORNER/command.log``).
    * - Input noise at 5 kHz, model against transistors (dB)
      - −0.16
      - −0.13
-     - +0.06
+     - +0.08
    * - Zt at 5 kHz, model (transistors) (MΩ)
-     - 113.8 (114.1)
-     - 100.4 (100.7)
-     - 90.4 (90.8)
+     - 113.9 (114.2)
+     - 100.5 (100.8)
+     - 94.4 (94.7)
    * - Bandwidth, model (transistors) (kHz)
      - 108 (108)
      - 122 (125)
-     - 133 (138)
+     - 129 (134)
    * - Integrated noise, model (transistors) (pA)
      - 16.3 (16.0)
      - 19.3 (18.9)
-     - 23.0 (22.3)
-   * - Shares of the noise power at 5 kHz, Rd / sink / OTA (%)
-     - 56 / 22 / 20
-     - 54 / 22 / 22
-     - 50 / 25 / 23
+     - 23.0 (22.2)
+   * - Shares of the noise power at 5 kHz, input stage / sink and bias / OTA (%)
+     - 55 / 23 / 21
+     - 53 / 22 / 23
+     - 52 / 23 / 24
 
 With Rd's length typed a decade short (the planted fault
 ``tests/faults/rd_short.patch``), Zt at tt falls to 7.5 MΩ and the zt_5k row
@@ -410,16 +443,21 @@ Not met
      - Why
    * - Settling after SETTLE falls
      - ≤ 50 ms
-     - 24 ms at tt, 37 ms at ff_hot, 74 ms at ss_cold
+     - 24 ms at tt, 41 ms at ff_hot, 75 ms at ss_cold
      - at ss_cold the sink's gate returns over about 40 ms from the level
        SETTLE held it at
+   * - Settling after a wake-up
+     - ≤ 50 ms
+     - 27.9 ms at tt, 41.3 ms at ff_hot, 98.0 ms at ss_cold
+     - as for the settling after SETTLE falls, which a longer hold of
+       SETTLE does not change
    * - Recovery after a light step
      - ≤ 100 ms
-     - 75 ms at ff_hot, 146 ms at tt, 171 ms at ss_cold
+     - 77 ms at ff_hot, 146 ms at tt, 167 ms at ss_cold
      - no detector starts the fast mode without SETTLE
    * - DC current into FB
      - ≤ 0.1 pA at ff_hot
-     - 1.29 pA
+     - 1.28 pA
      - the kit's gate tunnelling current
    * - Integrated input noise (stretch)
      - ≤ 15 pA

@@ -355,6 +355,36 @@ C1. Both figures miss the decision's bounds (±50 mV, 5 mVpp) by more than ten
 times at both corners, so the chopped OTA is not built. At tt without
 mismatch the same deck reads −208 pA and 17 mVpp.
 
+Power-down current through the OTA and the follower
+---------------------------------------------------
+
+The first power-down pulled AO to VSS but left STAGE1 alone. With the tail
+off, the input pair's leakage pulled STAGE1 to 0.69 V at ff_hot, M6 turned on
+and pushed 9.8 µA into the switch that held AO (operating point with PD high,
+schematic). A PMOS now holds STAGE1 at VDD in power-down. The follower's
+10 µm then leaked 62 nA from VDD into OUT's switch, and a PMOS in its drain
+cut that to 4 nA. What remains at ff_hot, about 71 nA, is the subthreshold
+leakage of the minimum-length logic and switches and of the bias core's wide
+devices.
+
+The filter nodes SINKG and VCG are discharged by minimum NMOS switches,
+because a switch's leakage at ff_hot (about 0.2 nA) is small against the
+sink's own gate current (about 1.3 nA). SINKRG and VCGRG carry two and four
+of the same switches, in the ratio of their filter diodes, so that the
+leakage adds the same drop on both sides.
+
+Wake-up needs SETTLE for longer than power-up
+---------------------------------------------
+
+With SETTLE held 2 ms after PD fell, as at power-up, AO still sat 140 mV
+above FB at tt when SETTLE fell, and OUT took 62 ms to come within 5 mV. In
+power-down FB drifts down through the stack while AO sits at VSS, and after
+the wake-up the OTA rails until the fast mode has moved FB back. At power-up
+FB instead rises with VDD through the 88 C2 units on VDD. Holding SETTLE 5 ms
+after PD falls brings AO − FB at the release under 3 mV and the wake to 28 ms
+at tt. At ss_cold the wake stays near 98 ms, for the same reason as
+settle_ms (doc/attempts/wake_ms-*.txt).
+
 Layout traps met
 ----------------
 

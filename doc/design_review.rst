@@ -274,9 +274,13 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - Power-down as first written leaves the output follower and the
        filtered sinks on.
      - serious
-     - Belongs to the power-down mode, which is not built yet.
-     - none yet
-     - not built, listed in ``signoff/pending``
+     - PD pulls AO, OUT and STAGE1 to their rails, opens the divider at
+       DLR, pulls VBP and VRD to VDD and VBN to VSS, and discharges SINKG,
+       SINKRG, VCG and VCGRG. VBNF no longer exists. A switch cuts the
+       follower's drain.
+     - rows ``pd_supply`` (read over the last millisecond of 20 ms in
+       power-down), ``pd_out`` and ``wake_ms`` from the power-down bench
+     - built, wake_ms missed at ss_cold (``signoff/pending``)
    * - 29
      - A longer Rd lowers the drain pole and the servo's tail ratio.
      - minor

@@ -31,23 +31,24 @@ first peak whose THD passes 1 %. The run took about 6 minutes on 3 workers.
      - 562
      - 0.61
      - 628
-     - 1.56
+     - 1.58
    * - ss_cold
-     - 480
-     - 0.66
-     - 553
-     - 1.57
+     - 481
+     - 0.62
+     - 554
+     - 1.48
    * - ff_hot (1.08 V, 70 °C)
      - 480
-     - 0.71
+     - 0.73
      - 549
      - 1.95
 
 The specification's swing row needs 300 mVpp at 1 % THD, so every corner
 holds it with at least 180 mV to spare. The sweep is coarse, and the largest
 swing at exactly 1 % lies between the two columns. At the rows' own 320 mVpp
-the THD is 0.29, 0.37 and 0.22 % here (tt, ss_cold, ff_hot, schematic), and
-0.25, 0.34 and 0.19 % in the signoff run with the core extracted.
+the THD is 0.30, 0.39 and 0.24 % here (tt, ss_cold, ff_hot, schematic, with
+the power-down switches), and 0.26, 0.36 and 0.21 % in the signoff run with
+the core extracted.
 
 Recovery at the crossings
 -------------------------

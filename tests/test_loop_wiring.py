@@ -48,7 +48,7 @@ def test_loop_bench_wires_the_leaves_as_the_top_level_does():
 
 def test_a_moved_wire_is_found(tmp_path):
     text = (ROOT / "benches" / "loop.sp").read_text()
-    moved = re.sub(r"^xbuf vdd 0 ao out vbn buffer$", "xbuf vdd 0 dl out vbn buffer", text, flags=re.M)
+    moved = re.sub(r"^xbuf vdd 0 ao out vbn off buffer$", "xbuf vdd 0 dl out vbn off buffer", text, flags=re.M)
     assert moved != text
     (tmp_path / "loop.sp").write_text(moved)
     assert differences(tmp_path / "loop.sp") != []

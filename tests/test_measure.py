@@ -398,11 +398,15 @@ def settle_case(folder, release=2.01e-3, fall=5.01e-3, final=0.5, tau=10e-3, ste
     np.savetxt(folder / "settle_fast.txt", np.column_stack([time, logic_pulse(time, 0.0, fall - 0.5e-6)]))
 
 
-def settle_figures(tmp_path, **case):
-    settle_case(tmp_path, **case)
-    done = run_post("settle", tmp_path)
+def printed_figures(bench, folder):
+    done = run_post(bench, folder)
     assert done.returncode == 0, done.stderr
     return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.split("\n") if " = " in line)}
+
+
+def settle_figures(tmp_path, **case):
+    settle_case(tmp_path, **case)
+    return printed_figures("settle", tmp_path)
 
 
 def test_post_settle_prints_its_figures(tmp_path):
@@ -463,3 +467,26 @@ def test_post_recovery_fails_without_the_fast_record(tmp_path):
 def test_post_rejects_an_unknown_bench(tmp_path):
     done = run_post("nosuchbench", tmp_path)
     assert done.returncode == 2
+
+
+# Power-down
+
+def power_down_case(folder, release=105.01e-3, final=0.5, tau=10e-3):
+    """A power-down bench record: OUT sits at VSS in power-down from 80 ms and decays to `final`
+    with `tau` from SETTLE's fall at `release`."""
+    (folder / "power_down_finals.txt").write_text(f"{final} {release}\n")
+    time = np.linspace(0, 0.21, 210001)
+    signal = np.where(time < 80e-3, final, np.where(time < release, 0.0, final - 0.2 * np.exp(-(time - release) / tau)))
+    np.savetxt(folder / "power_down_out.txt", np.column_stack([time, signal]))
+
+
+def test_post_power_down_reads_the_wake_from_settle_falling(tmp_path):
+    power_down_case(tmp_path)
+    assert printed_figures("power_down", tmp_path)["wake_ms"] == pytest.approx(10 * math.log(0.2 / 5e-3), rel=0.01)
+
+
+def test_post_power_down_fails_on_a_missing_file_or_a_short_finals_line(tmp_path):
+    assert "no such file" in run_post("power_down", tmp_path).stderr
+    power_down_case(tmp_path)
+    (tmp_path / "power_down_finals.txt").write_text("0.5\n")
+    assert run_post("power_down", tmp_path).returncode == 1

@@ -9,14 +9,16 @@ C {iopin.sym} -200 -340 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -310 0 0 {name=p2 lab=VSS}
 C {opin.sym} -200 -280 0 0 {name=p3 lab=VBN}
 C {opin.sym} -200 -250 0 0 {name=p4 lab=VBP}
+C {ipin.sym} -200 -220 0 0 {name=p5 lab=OFF}
+C {ipin.sym} -200 -190 0 0 {name=p6 lab=ON}
 C {sg13g2_pr/rppd.sym} 420 160 0 0 {name=RDEGEN w=0.5e-6 l=204e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {about 104 kOhm, sized so a 1u/4u NMOS unit copies 1.06 uA at tt} 460 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 130 0 1 {name=l17 lab=DEGEN}
 C {lab_pin.sym} 420 190 0 1 {name=l18 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPULLUP l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {narrow and long, 0.1 to 0.2 uA into START} 840 -260 0 0 0.2 0.2 {}
+T {narrow and long, 0.1 to 0.2 uA into START, off in power-down} 840 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -230 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 780 -200 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 780 -200 0 0 {name=l20 lab=OFF}
 C {lab_pin.sym} 820 -170 0 1 {name=l21 lab=START}
 C {lab_pin.sym} 820 -200 0 1 {name=l22 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSENSE l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -135,3 +137,21 @@ C {lab_pin.sym} 800 1130 0 1 {name=lx61 lab=mdegen_3}
 C {lab_pin.sym} 760 1160 0 0 {name=lx62 lab=VBN}
 C {lab_pin.sym} 800 1190 0 1 {name=lx63 lab=DEGEN}
 C {lab_pin.sym} 800 1160 0 1 {name=lx64 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MSTOFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds START low in power-down so the start-up stays off} 1240 -270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -230 0 1 {name=lpd1 lab=START}
+C {lab_pin.sym} 1180 -200 0 0 {name=lpd2 lab=OFF}
+C {lab_pin.sym} 1220 -170 0 1 {name=lpd3 lab=VSS}
+C {lab_pin.sym} 1220 -200 0 1 {name=lpd4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MVBP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pulls VBP to VDD in power-down} 1240 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -30 0 1 {name=lpd5 lab=VDD}
+C {lab_pin.sym} 1180 0 0 0 {name=lpd6 lab=ON}
+C {lab_pin.sym} 1220 30 0 1 {name=lpd7 lab=VBP}
+C {lab_pin.sym} 1220 0 0 1 {name=lpd8 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MVBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls VBN to VSS in power-down} 1240 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 170 0 1 {name=lpd9 lab=VBN}
+C {lab_pin.sym} 1180 200 0 0 {name=lpd10 lab=OFF}
+C {lab_pin.sym} 1220 230 0 1 {name=lpd11 lab=VSS}
+C {lab_pin.sym} 1220 200 0 1 {name=lpd12 lab=VSS}

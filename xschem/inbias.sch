@@ -396,6 +396,8 @@ C {lab_pin.sym} 1020 1540 0 0 {name=l230 lab=RSH}
 C {lab_pin.sym} 1060 1570 0 1 {name=l231 lab=VRD}
 C {lab_pin.sym} 1060 1540 0 1 {name=l232 lab=TAIL}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=BYPASS}
+C {ipin.sym} -400 -200 0 0 {name=p11 lab=OFF}
+C {ipin.sym} -400 -180 0 0 {name=p12 lab=ON}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MFSS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ties SINKG to SINKRG, the level it holds in operation, while SETTLE is high, minimum size so its charge on release is small} 40 1910 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1950 0 1 {name=lf1 lab=SINKRG}
@@ -432,3 +434,33 @@ C {lab_pin.sym} 20 2170 0 1 {name=lb13 lab=tail_boost}
 C {lab_pin.sym} -20 2200 0 0 {name=lb14 lab=bypass_bar}
 C {lab_pin.sym} 20 2230 0 1 {name=lb15 lab=TAIL}
 C {lab_pin.sym} 20 2200 0 1 {name=lb16 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MVRDOFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pulls VRD to VDD in power-down} 40 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2570 0 1 {name=lpd1 lab=VDD}
+C {lab_pin.sym} -20 2600 0 0 {name=lpd2 lab=ON}
+C {lab_pin.sym} 20 2630 0 1 {name=lpd3 lab=VRD}
+C {lab_pin.sym} 20 2600 0 1 {name=lpd4 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2600 0 0 {name=MSGOFF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {discharges SINKG in power-down, minimum so its leakage stays near MSK's gate current} 300 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 2570 0 1 {name=lpd5 lab=SINKG}
+C {lab_pin.sym} 240 2600 0 0 {name=lpd6 lab=OFF}
+C {lab_pin.sym} 280 2630 0 1 {name=lpd7 lab=VSS}
+C {lab_pin.sym} 280 2600 0 1 {name=lpd8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2600 0 0 {name=MSRGOFF l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {as MSGOFF, two of them because MFSR carries two gates} 560 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 2570 0 1 {name=lpd9 lab=SINKRG}
+C {lab_pin.sym} 500 2600 0 0 {name=lpd10 lab=OFF}
+C {lab_pin.sym} 540 2630 0 1 {name=lpd11 lab=VSS}
+C {lab_pin.sym} 540 2600 0 1 {name=lpd12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2600 0 0 {name=MCGOFF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {discharges VCG in power-down} 820 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 2570 0 1 {name=lpd13 lab=VCG}
+C {lab_pin.sym} 760 2600 0 0 {name=lpd14 lab=OFF}
+C {lab_pin.sym} 800 2630 0 1 {name=lpd15 lab=VSS}
+C {lab_pin.sym} 800 2600 0 1 {name=lpd16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2600 0 0 {name=MCGROFF l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {as MCGOFF, four of them in the ratio of MFCR to MFC} 1080 2530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 2570 0 1 {name=lpd17 lab=VCGRG}
+C {lab_pin.sym} 1020 2600 0 0 {name=lpd18 lab=OFF}
+C {lab_pin.sym} 1060 2630 0 1 {name=lpd19 lab=VSS}
+C {lab_pin.sym} 1060 2600 0 1 {name=lpd20 lab=VSS}

@@ -6,8 +6,9 @@ SECTIONS = 4
 UNITS = 3
 PITCH = 240
 
-# Divider taps and stack nodes, from AO's side to FB's side
-TAPS = ["A"] + [f"x{k}" for k in range(1, SECTIONS)] + ["DLR"]
+# Divider taps and stack nodes, from AO's side to FB's side. The divider ends
+# at xd, which a transmission gate joins to DLR except in power-down.
+TAPS = ["A"] + [f"x{k}" for k in range(1, SECTIONS)] + ["xd"]
 REFERENCES = ["A"] + [f"x{k}" for k in range(1, SECTIONS)] + ["DLR"]
 NODES = ["A"] + [f"n{k}" for k in range(1, SECTIONS)] + ["B"]
 
@@ -65,6 +66,12 @@ def main(path):
         sheet.resistor(k * PITCH, 200, f"RT{k + 1}", TAPS[k], TAPS[k + 1], "w=0.5e-6 l=960e-6",
                        "tap divider, 0.1 uA at full swing stays off DL")
 
+    # Open the divider in power-down
+    sheet.mos(NMOS, SECTIONS * PITCH, 200, "MDN", "xd", "ON", "DLR", "VSS", "l=0.13u w=0.3u ng=1",
+              "divider gate, far below the divider's 2 MOhm")
+    sheet.mos(PMOS, (SECTIONS + 1) * PITCH, 200, "MDP", "xd", "OFF", "DLR", "VDD", "l=0.13u w=0.6u ng=1",
+              "divider gate, carries it where DLR is too high for MDN")
+
     # Replicas and their sinks, one a tap
     for k, reference in enumerate(REFERENCES):
         x = k * PITCH
@@ -93,7 +100,7 @@ def main(path):
 
     # Add the ports
     ports = (("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VBP"), ("iopin", "A"), ("iopin", "B"),
-             ("ipin", "DLR"), ("ipin", "FAST"))
+             ("ipin", "DLR"), ("ipin", "FAST"), ("ipin", "ON"), ("ipin", "OFF"))
     for k, (kind, net) in enumerate(ports):
         sheet.lines.append(f"C {{{kind}.sym}} -400 {-300 + 20 * k} 0 0 {{name=p{k + 1} lab={net}}}")
 

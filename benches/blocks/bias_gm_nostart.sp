@@ -8,7 +8,7 @@
 .param tramp=1u
 VDD vdd 0 dc {vdd} PWL(0 0 {tramp} {vdd})
 VDDL vddl 0 dc {vdd} PWL(0 0 {tramp} {vdd})
-Xbias vdd 0 vbn vbp bias_gm
+Xbias vdd 0 vbn vbp 0 vdd bias_gm
 
 * Load each line with the gates of 20 units on a separate supply
 XLOADN vddl vbn 0 0 sg13_lv_nmos w=20u l=4u ng=1 m=1

@@ -6,7 +6,7 @@
 * Supply the core alone, and the loads from a separate source
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd}
-Xbias vdd 0 vbn vbp bias_gm
+Xbias vdd 0 vbn vbp 0 vdd bias_gm
 
 * Load each line with the gates of 20 units
 XLOADN vddl vbn 0 0 sg13_lv_nmos w=20u l=4u ng=1 m=1

@@ -6,7 +6,7 @@
 
 * Bias from the core, and from an ideal 1 uA into a unit diode
 VDD vdd 0 {vdd}
-Xbias vdd 0 vbn vbp bias_gm
+Xbias vdd 0 vbn vbp 0 vdd bias_gm
 IFIXTURE vdd vbnfix 1u
 XFIXTURE vbnfix vbnfix 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 
@@ -17,8 +17,8 @@ VSIGNAL in level dc 0 ac 1
 * Two buffers into 2 pF each, with separate supplies
 VDDBUF vdd vddbuf 0
 VDDFIX vdd vddfix 0
-Xbuffer vddbuf 0 in out vbn buffer
-Xfixture vddfix 0 in outfix vbnfix buffer
+Xbuffer vddbuf 0 in out vbn 0 buffer
+Xfixture vddfix 0 in outfix vbnfix 0 buffer
 CLOAD out 0 2p
 CLOADFIX outfix 0 2p
 

@@ -6,7 +6,7 @@
 
 * Bias from the core, and from an ideal 1 uA into a unit diode
 VDD vdd 0 {vdd}
-Xbias vdd 0 vbn vbp bias_gm
+Xbias vdd 0 vbn vbp 0 vdd bias_gm
 IFIXTURE vdd vbnfix 1u
 XFIXTURE vbnfix vbnfix 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 
@@ -16,8 +16,8 @@ BLEVEL level 0 V = 0.6 + 0.03*temper/70 + 0.25*({vdd}-1.08)
 VSIGNAL in level dc 0 ac 1 sin(0 {amp} 1k)
 
 * Two buffers into 2 pF each
-Xbuffer vdd 0 in out vbn buffer
-Xfixture vdd 0 in outfix vbnfix buffer
+Xbuffer vdd 0 in out vbn 0 buffer
+Xfixture vdd 0 in outfix vbnfix 0 buffer
 CLOAD out 0 2p
 CLOADFIX outfix 0 2p
 

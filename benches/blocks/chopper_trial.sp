@@ -67,10 +67,14 @@ XRZ Z OUT VSS rppd w=0.5e-6 l=60e-6 m=1 b=0
 
 * Supply, SETTLE held low through 1 kOhm, dark photodiode and the 2 pF load
 vdd vdd 0 dc {vdd}
-xdut vdd 0 in out settle distia
+xdut vdd 0 in out settle pd distia
 vsettle settle_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
 rsettle settle_drive settle 1k
 cload out 0 2p
+
+* PD held low through 1 kOhm with 10 ns edges
+vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rpd pd_drive pd 1k
 xdiode in 0 photodiode
 iph in 0 dc 0
 

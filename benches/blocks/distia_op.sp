@@ -14,12 +14,16 @@
 * scripts/block_sim benches/blocks/distia_op.sp ss_cold ".param iph=10n".
 * A default here would override it.
 vdd vdd 0 dc {vdd} ac 1
-xdut vdd 0 in out settle distia
+xdut vdd 0 in out settle pd distia
 
 * SETTLE held low through 1 kOhm with 10 ns edges
 vsettle settle_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
 rsettle settle_drive settle 1k
 cload out 0 2p
+
+* PD held low through 1 kOhm with 10 ns edges
+vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rpd pd_drive pd 1k
 xdiode in 0 photodiode
 iph in 0 dc {iph}
 

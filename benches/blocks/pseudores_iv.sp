@@ -5,7 +5,7 @@
 
 * Bias core with its usual load, so VBP sits as in the circuit
 VDD vdd 0 {vdd}
-Xbias vdd 0 vbn vbp bias_gm
+Xbias vdd 0 vbn vbp 0 vdd bias_gm
 XLOADN vddl vbn 0 0 sg13_lv_nmos w=20u l=4u ng=1 m=1
 XLOADP 0 vbp vddl vddl sg13_lv_pmos w=40u l=4u ng=1 m=1
 VL vddl 0 {vdd}
@@ -17,7 +17,7 @@ VA a 0 0.6
 
 * Fast mode off, switched on for the second half
 VFAST fast 0 0
-XP vdd 0 vbp a b dlr fast pseudores
+XP vdd 0 vbp a b dlr fast vdd 0 pseudores
 
 .control
 * Take R from a 40 mV sweep through the operating point

@@ -13,12 +13,16 @@
 * The output peak comes from an extra .param line, for example
 * scripts/block_sim benches/blocks/swing_sweep.sp tt_low ".param peak=0.2".
 vdd vdd 0 {vdd}
-xdut vdd 0 in out settle distia
+xdut vdd 0 in out settle pd distia
 
 * SETTLE held low through 1 kOhm with 10 ns edges
 vsettle settle_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
 rsettle settle_drive settle 1k
 cload out 0 2p
+
+* PD held low through 1 kOhm with 10 ns edges
+vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rpd pd_drive pd 1k
 xdiode in 0 photodiode
 iph in 0 dc 1e-9 ac 1 sin(1e-9 1e-9 1e3)
 vpeak peakref 0 {peak}

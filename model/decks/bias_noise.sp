@@ -3,8 +3,8 @@
 * Hold IN at its operating point and read the sink's current through a
 * current-controlled source, with the bias core feeding the input bias.
 vdd vdd 0 dc {vdd} ac 1
-xbias vdd 0 vbn vbp bias_gm
-xinbias vdd 0 vbn vbp insink vcg vrd replica replica 0 inbias
+xbias vdd 0 vbn vbp 0 vdd bias_gm
+xinbias vdd 0 vbn vbp insink vcg vrd replica replica 0 0 vdd inbias
 vhold insink 0 {in_v}
 hsense sense 0 vhold 1
 cw_vbn vbn 0 20f

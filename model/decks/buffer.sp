@@ -2,9 +2,9 @@
 
 * Bias from the core, input at AO's level from an ac source
 vdd vdd 0 {vdd}
-xbias vdd 0 vbn vbp bias_gm
+xbias vdd 0 vbn vbp 0 vdd bias_gm
 vin in 0 {ao_v} ac 1
-xbuf vdd 0 in out vbn buffer
+xbuf vdd 0 in out vbn 0 buffer
 cload out 0 2p
 
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500

@@ -2,12 +2,16 @@
 
 * The top level as the ac and noise benches drive it
 vdd vdd 0 {vdd}
-xdut vdd 0 in out settle distia
+xdut vdd 0 in out settle pd distia
 
 * SETTLE held low through 1 kOhm with 10 ns edges
 vsettle settle_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
 rsettle settle_drive settle 1k
 cload out 0 2p
+
+* PD held low through 1 kOhm with 10 ns edges
+vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rpd pd_drive pd 1k
 cpd in 0 1p
 idark in 0 100p
 iph in 0 dc 0 ac 1

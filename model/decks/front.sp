@@ -5,15 +5,15 @@
 * a source that injects on Rd's gate line, and the sink's current through a
 * source that reads I_B.
 vdd vdd 0 {vdd}
-xbias vdd 0 vbn vbp bias_gm
-xinbias vdd 0 vbn vbp insink vcg vrdline replica replica 0 inbias
+xbias vdd 0 vbn vbp 0 vdd bias_gm
+xinbias vdd 0 vbn vbp insink vcg vrdline replica replica 0 0 vdd inbias
 vib in insink 0
 vrdinject vrdline vrd dc 0 ac 0
 xcg vdd 0 in vcg vrd vbn d dl dlr cgstage
 xota vdd 0 dl fb ao vbn stage1 ota
 xcap vdd 0 ao fb capfb
-xpseudo vdd 0 vbp ao fb dlr 0 pseudores
-xbuf vdd 0 ao out vbn buffer
+xpseudo vdd 0 vbp ao fb dlr 0 vdd 0 pseudores
+xbuf vdd 0 ao out vbn 0 buffer
 cload out 0 2p
 
 * Photodiode, photocurrent and a current probe at D

@@ -5,13 +5,13 @@
 * of the circuit: C1 of the array, the pseudo-resistor's tap divider to DLR
 * (2 MOhm, which sets the OTA's DC gain) and the buffer into 2 pF.
 vdd vdd 0 {vdd}
-xbias vdd 0 vbn vbp bias_gm
+xbias vdd 0 vbn vbp 0 vdd bias_gm
 vcm inp 0 {dl_v} ac 1
 vdlr dlr 0 {dl_v}
 xota vdd 0 inp inn out vbn stage1 ota
 xcap vdd 0 out inn capfb
-xpseudo vdd 0 vbp out inn dlr 0 pseudores
-xbuf vdd 0 out obuf vbn buffer
+xpseudo vdd 0 vbp out inn dlr 0 vdd 0 pseudores
+xbuf vdd 0 out obuf vbn 0 buffer
 cload obuf 0 2p
 lb out inn 1e9
 cb inn 0 1

@@ -14,7 +14,8 @@ shifts the drain voltage down to the OTA's input, and a Miller OTA with C1
 and C2 around it multiplies it by 1 + C2/C1 = 25. A linear PMOS
 pseudo-resistor across C1 sets the OTA's DC point, and an NMOS follower
 drives OUT. A SETTLE input puts the pseudo-resistor and the bias filters into
-a fast mode after power-up.
+a fast mode after power-up, and a PD input powers the block down between
+measurements.
 
 ```
  VDD ──┬─────────────────────────────────────────┬────────────┐
@@ -41,29 +42,39 @@ the phase is read from −V(OUT)/I_ph.
 | IN | photodiode cathode, 0 to 10 nA of DC light besides the dark current |
 | OUT | output into up to 2 pF, quiescent level 0.48 V at typical (idle bench, signoff run) |
 | SETTLE | CMOS input on VDD, active high, no internal pull. Hold it high for 2 ms after VDD is within range, and low in operation |
+| PD | CMOS input on VDD, active high, no internal pull. High powers the block down. To wake it, take SETTLE high, then PD low, and take SETTLE low 5 ms after PD |
 
 While SETTLE is high the pseudo-resistor's replica currents rise, so that it
 falls from 14 to 23 GΩ to 43 to 108 MΩ over the corners
 (`benches/blocks/pseudores_iv.sp`, schematic). The four filter diodes of the
 sink and gate bias are bypassed, and the servo that sets Rd's gate gets
 about 1 µA more tail current. No switch
-touches FB or shorts C1, and the OTA loop keeps at least 77.9° of margin in
+touches FB or shorts C1, and the OTA loop keeps at least 78.0° of margin in
 this mode (row `stability_settle`). The fast mode ends with SETTLE. Nothing
 starts it without SETTLE yet, so after a large light step OUT recovers
 through the pseudo-resistor alone (see the recovery rows below).
+
+While PD is high every bias current stops. VBP and VRD go to VDD, VBN to
+VSS, the filter nodes of the sink and the gate bias are discharged, the
+divider of the pseudo-resistor opens, and AO, OUT and the OTA's first stage
+are pulled to their rails. The block then draws 70.7 nA at ff_hot and
+4.1 nA at tt, and OUT sits within 0.02 mV of VSS (power-down bench, signoff run). After PD falls the
+bias core starts again by itself. SETTLE must be high while PD falls and stay
+high 5 ms after it, because in power-down FB drifts while AO sits at VSS, and
+with the 2 ms of power-up the OTA had not yet left its rail when SETTLE fell.
 
 ## Cells
 
 | Cell | Content | Drawn area (µm²) |
 |---|---|---|
-| `bias_gm` | constant-gm core with an rppd resistor, 1 µA a branch, and its start-up | not drawn |
-| `inbias` | the 45 nA sink at IN, the gate bias VCG, the servo that ties Rd's DC resistance to an rppd reference, and the filter bypass and tail boost of the fast mode | not drawn |
+| `bias_gm` | constant-gm core with an rppd resistor, 1 µA a branch, its start-up, and the switches that hold VBP at VDD and VBN at VSS in power-down | not drawn |
+| `inbias` | the 45 nA sink at IN, the gate bias VCG, the servo that ties Rd's DC resistance to an rppd reference, the filter bypass and tail boost of the fast mode, and the power-down switches that pull VRD to VDD and discharge the filter nodes | not drawn |
 | `cgstage` | M1, Rd (0.3u/76u) and the LS follower with its sink, and a second follower that gives DLR, a copy of DL | 1,323 |
 | `ota` | two-stage Miller OTA with an NMOS input pair and a 0.6 pF Miller capacitor | 2,236 |
 | `capfb` | C1 (4 units) at the centre of a 12 x 12 array of cap_cmim, 96 C2 units around it and a ring of 44 dummies | 39,085 |
-| `pseudores` | four balanced PMOS pairs in series, each gate held a replica's V_SG below a tap of a divider from AO to DLR, with a switched boost sink on each replica | not drawn |
-| `settle` | the SETTLE input and the FAST and BYPASS signals of the fast mode | not drawn |
-| `buffer` | NMOS source follower and its sink | not drawn |
+| `pseudores` | four balanced PMOS pairs in series, each gate held a replica's V_SG below a tap of a divider from AO to DLR, with a switched boost sink on each replica and a gate that opens the divider in power-down | not drawn |
+| `settle` | the SETTLE and PD inputs, the FAST and BYPASS signals of the fast mode, the ON and OFF signals of power-down, and the pull-up that holds the OTA's first stage at VDD in power-down | not drawn |
+| `buffer` | NMOS source follower and its sink, with the switches that pull AO and OUT to VSS and open the follower's drain in power-down | not drawn |
 
 Each cell is an xschem schematic in `xschem/`. The top level
 `netlist/distia.spice` wires them and carries estimated wire loads on the
@@ -85,29 +96,31 @@ the sizes.
 
 | Row | Limit | tt | tt model | ss_cold | ss_cold model | ff_hot | ff_hot model |
 |---|---|---|---|---|---|---|---|
-| Zt at 5 kHz (MΩ) | ≥ 50 | 100.7 | 100.4 | 114.1 | 113.8 | 90.8 | 90.4 |
-| bandwidth (kHz) | ≥ 50 | 125 | 122 | 108 | 108 | 138 | 133 |
+| Zt at 5 kHz (MΩ) | ≥ 50 | 100.8 | 100.5 | 114.2 | 113.9 | 94.7 | 94.4 |
+| bandwidth (kHz) | ≥ 50 | 125 | 122 | 108 | 108 | 134 | 129 |
 | phase departure, 100 Hz to 5 kHz (°) | ≤ 10 | 4.0 | 4.1 | 3.8 | 3.9 | 6.6 | 7.0 |
-| input noise at 5 kHz (fA/√Hz) | ≤ 250 | 120 | 118 | 107 | 105 | 137 | 138 |
+| input noise at 5 kHz (fA/√Hz) | ≤ 250 | 120 | 118 | 107 | 105 | 134 | 135 |
 | swing at 1.08 V (mVpp) | ≥ 300 | 322 |  | 322 |  | 321 |  |
-| THD at 1.08 V (%) | ≤ 1 | 0.25 |  | 0.34 |  | 0.19 |  |
-| pulse Zt (MΩ) | ≥ 50 | 110.5 |  | 134.4 |  | 93.4 |  |
-| OTA loop phase margin (°) | ≥ 60 | 73.1 |  | 74.0 |  | 72.1 |  |
-| OTA loop phase margin with SETTLE high (°) | ≥ 60 | 77.9 |  | 78.0 |  | 79.1 |  |
-| start-up after a 1 µs ramp (µs) | ≤ 100 | 6.81 |  | 7.44 |  | 6.69 |  |
-| Zt with 10 nA of light (MΩ) | 50 to 150 | 111.6 |  | 136.0 |  | 96.2 |  |
-| bandwidth with 10 nA of light (kHz) | ≥ 50 | 125 |  | 106 |  | 141 |  |
-| worst gain from VDD to OUT, 100 Hz to 10 kHz | ≤ 2 | 1.15 |  | 1.32 |  | 1.07 |  |
-| Rd's r/R_DC | ≤ 1.4 | 1.16 |  | 1.21 |  | 1.10 |  |
-| M1 V_DS at 1.08 V (mV) | ≥ 150 | 326 |  | 334 |  | 265 |  |
-| VRD at 1.08 V (mV) | ≥ 100 | 195 |  | 211 |  | 162 |  |
-| AO − FB (mV) | ±50 | 16.8 |  | 5.8 |  | 28.1 |  |
-| servo phase margin (°) | ≥ 60 | 95.9 |  | 93.3 |  | 104.4 |  |
-| input noise at 1 kHz (fA/√Hz) | ≤ 250 | 194 | 179 | 163 | 151 | 239 | 221 |
-| settling after SETTLE falls (ms) | ≤ 50 | 23.6 |  | 74.3, missed |  | 36.7 |  |
-| step of OUT as FAST falls (mV) | ≤ 20 | 3.6 |  | 18.6 |  | 8.7 |  |
-| recovery after power-up with SETTLE (ms) | ≤ 100 | 25.7 |  | 76.3 |  | 38.7 |  |
-| recovery after a light step (ms) | ≤ 100 | 146, missed |  | 171, missed |  | 75.4 |  |
+| THD at 1.08 V (%) | ≤ 1 | 0.26 |  | 0.36 |  | 0.21 |  |
+| pulse Zt (MΩ) | ≥ 50 | 110.7 |  | 134.5 |  | 98.4 |  |
+| OTA loop phase margin (°) | ≥ 60 | 73.2 |  | 74.1 |  | 72.1 |  |
+| OTA loop phase margin with SETTLE high (°) | ≥ 60 | 78.0 |  | 78.7 |  | 79.1 |  |
+| start-up after a 1 µs ramp (µs) | ≤ 100 | 6.81 |  | 7.44 |  | 6.70 |  |
+| Zt with 10 nA of light (MΩ) | 50 to 150 | 111.7 |  | 136.3 |  | 101.2 |  |
+| bandwidth with 10 nA of light (kHz) | ≥ 50 | 125 |  | 105 |  | 137 |  |
+| worst gain from VDD to OUT, 100 Hz to 10 kHz | ≤ 2 | 1.15 |  | 1.36 |  | 1.07 |  |
+| Rd's r/R_DC | ≤ 1.4 | 1.16 |  | 1.21 |  | 1.11 |  |
+| M1 V_DS at 1.08 V (mV) | ≥ 150 | 331 |  | 335 |  | 290 |  |
+| VRD at 1.08 V (mV) | ≥ 100 | 195 |  | 211 |  | 184 |  |
+| AO − FB (mV) | ±50 | 16.8 |  | 5.8 |  | 28.0 |  |
+| servo phase margin (°) | ≥ 60 | 95.9 |  | 93.3 |  | 102.9 |  |
+| input noise at 1 kHz (fA/√Hz) | ≤ 250 | 194 | 179 | 163 | 151 | 238 | 218 |
+| settling after SETTLE falls (ms) | ≤ 50 | 23.8 |  | 75.1, missed |  | 41.3 |  |
+| step of OUT as FAST falls (mV) | ≤ 20 | 2.9 |  | 17.7 |  | 16.8 |  |
+| recovery after power-up with SETTLE (ms) | ≤ 100 | 25.8 |  | 77.1 |  | 43.3 |  |
+| recovery after a light step (ms) | ≤ 100 | 146, missed |  | 167, missed |  | 76.6 |  |
+| OUT in power-down (mV) | ±50 | 0.0002 |  | 0.0000 |  | 0.010 |  |
+| settling after a wake-up (ms) | ≤ 50 | 27.9 |  | 98.0, missed |  | 41.3 |  |
 
 After a 1 ms ramp the core has settled before the supply reaches 90 %, so
 the start-up row reads 0 there at every corner. Some rows hold at one corner
@@ -116,19 +129,20 @@ or in mismatch samples only.
 | Row | Limit | Where | Figure |
 |---|---|---|---|
 | supply current (µA) | ≤ 40 | tt | 13.9 |
-| DC current into FB (pA) | ≤ 0.1 | ff_hot | 1.29, missed |
-| servo tail over gate currents | ≥ 5 | ff_hot | 7.05 |
-| AO − FB (mV) | ±50 | ff, 0 °C, 1.08 V, bcs | 41.3 |
-| VRD (mV) | ≥ 100 | ss, 70 °C, 1.08 V, wcs | 122.5 |
-| THD at 1.08 V, worst of 8 samples (%) | ≤ 1 | tt | 0.29 |
-| Zt at 5 kHz, lowest of 8 samples (MΩ) | ≥ 50 | tt | 95.0 |
-| AO − FB, largest of 8 samples (mV) | ±50 | tt | 18.7 |
-| quiescent OUT, sigma of 16 samples (mV), stretch | ≤ 10 | tt | 6.43 |
+| supply current in power-down (nA) | ≤ 100 | ff_hot | 70.7 |
+| DC current into FB (pA) | ≤ 0.1 | ff_hot | 1.28, missed |
+| servo tail over gate currents | ≥ 5 | ff_hot | 7.87 |
+| AO − FB (mV) | ±50 | ff, 0 °C, 1.08 V, bcs | 41.4 |
+| VRD (mV) | ≥ 100 | ss, 70 °C, 1.08 V, wcs | 122.8 |
+| THD at 1.08 V, worst of 8 samples (%) | ≤ 1 | tt | 0.31 |
+| Zt at 5 kHz, lowest of 8 samples (MΩ) | ≥ 50 | tt | 96.4 |
+| AO − FB, largest of 8 samples (mV) | ±50 | tt | 17.3 |
+| quiescent OUT, sigma of 16 samples (mV), stretch | ≤ 10 | tt | 6.26 |
 | input noise at 5 kHz (fA/√Hz), stretch | ≤ 150 | tt | 120.0 |
 | input noise from 10 Hz to 10 kHz, model (pA), stretch | ≤ 15 | tt, ss_cold, ff_hot | 19.3, 16.3, 23.0, missed |
 
 The model's input noise at 5 kHz is within 0.16 dB of the transistors' at
-every corner (row model_noise, at most 2 dB), and its bandwidth within 4 %.
+every corner (row model_noise, at most 2 dB), and its bandwidth within 4.1 %.
 
 Each drawn block also has its own configuration, which checks DRC and LVS
 and one row on the block alone, from its extracted layout. All three end in
