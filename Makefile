@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy pytest klayout==0.30.12
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout pictures plots rules sim test unit signoff crossings swing_max recovery_crossings chopper_trial clean
+.PHONY: all venv netlist layout pictures plots rules sim test unit signoff crossings swing_max recovery_crossings chopper_trial gain_range_trial clean
 
 all: netlist
 
@@ -115,6 +115,10 @@ recovery_crossings: netlist $(PYTHON)
 # Run the chopped OTA's decision run on mismatch samples at ff_hot and ss_cold
 chopper_trial: netlist
 	scripts/chopper_trial 4
+
+# Run the second gain range's trial at 1.08 V for several counts of moved C2 units
+gain_range_trial: netlist $(PYTHON)
+	$(PYTHON) scripts/gain_range_trial
 
 # Run the measurement tests, then the sign-off on every configuration
 test: netlist unit rules signoff

@@ -385,6 +385,54 @@ after PD falls brings AO − FB at the release under 3 mV and the wake to 28 ms
 at tt. At ss_cold the wake stays near 98 ms, for the same reason as
 settle_ms (doc/attempts/wake_ms-*.txt).
 
+The second gain range is bound by THD and by the ratio
+-----------------------------------------------------
+
+The trial deck ``benches/blocks/gain_range_trial.sp`` replaces capfb by a
+lumped copy in which some of the 88 C2 units on VDD hang from a node that a
+PMOS ties to VDD in the high range and a transmission gate ties to AO in the
+low range. ``scripts/gain_range_trial`` runs it at 1.08 V (schematic
+netlists) and reads Zt at 5 kHz, the bandwidth, the worst gain from VDD to
+OUT and the THD at about 320 mVpp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units moved
+     - Zt ratio, tt / ff_hot
+     - THD at tt (%)
+     - THD at ff_hot (%)
+   * - 4
+     - 0.507 / 0.509
+     - 0.69
+     - 0.51
+   * - 5
+     - 0.452 / 0.453
+     - 0.79
+     - 0.58
+   * - 6
+     - 0.407 / 0.408
+     - 0.90
+     - 0.65
+   * - 8
+     - 0.340 / 0.341
+     - 1.12
+     - 0.80
+   * - 12
+     - 0.256 / 0.257
+     - 1.60
+     - 1.13
+
+Four units leave the ratio just above its bound of one half, and eight pass
+1 % of THD at tt, because D swings 2 to 3 times further for the same OUT
+and Rd's resistance follows its drop. Five or six units meet both at tt and
+ff_hot, with 0.1 to 0.2 % of THD to spare. Every low range run at ss_cold
+lost its operating point to the transient fallback, even with nodesets on
+the main nodes, so ss_cold, where the high range's THD is already the
+largest (0.39 %), is not known. The bandwidth (131 to 133 kHz) and the gain
+from VDD (under 1) hold with room. An odd count cannot sit point-symmetric
+about C1, so six units, three point-symmetric pairs, is the candidate.
+
 Layout traps met
 ----------------
 

@@ -173,7 +173,8 @@ meet carry the records in `doc/attempts`. `doc/budget.rst` splits the noise
 and gain, `doc/crossings.rst` gives the blocks at the crossings of the
 ranges, `doc/long_runs.rst` gives the largest swing at 1 % THD and the
 recovery at every crossing, `make chopper_trial` runs the chopped OTA's
-decision run, `doc/design_review.rst` lists the review's
+decision run, `make gain_range_trial` the second gain range's trial,
+`doc/design_review.rst` lists the review's
 findings and what covers them, `doc/design_notes.rst` records the
 failures met on the way, and `doc/datasheet.rst` is the user's datasheet.
 
