@@ -392,46 +392,65 @@ The trial deck ``benches/blocks/gain_range_trial.sp`` replaces capfb by a
 lumped copy in which some of the 88 C2 units on VDD hang from a node that a
 PMOS ties to VDD in the high range and a transmission gate ties to AO in the
 low range. ``scripts/gain_range_trial`` runs it at 1.08 V (schematic
-netlists) and reads Zt at 5 kHz, the bandwidth, the worst gain from VDD to
-OUT and the THD at about 320 mVpp.
+netlists) and reads Zt at 5 kHz, its ratio to the high range at the same
+corner, and the THD of the swing bench's sine, which comes out at 325 to
+344 mVpp here.
 
 .. list-table::
    :header-rows: 1
 
    * - Units moved
-     - Zt ratio, tt / ff_hot
+     - Zt ratio
      - THD at tt (%)
+     - THD at ss_cold (%)
      - THD at ff_hot (%)
    * - 4
-     - 0.507 / 0.509
+     - 0.506 to 0.509
      - 0.69
+     - 0.93
      - 0.51
    * - 5
-     - 0.452 / 0.453
+     - 0.451 to 0.453
      - 0.79
+     - 1.07
      - 0.58
    * - 6
-     - 0.407 / 0.408
+     - 0.406 to 0.408
      - 0.90
+     - 1.22
      - 0.65
    * - 8
-     - 0.340 / 0.341
+     - 0.339 to 0.341
      - 1.12
+     - 1.52
      - 0.80
    * - 12
-     - 0.256 / 0.257
+     - 0.255 to 0.257
      - 1.60
+     - 2.15
      - 1.13
 
-Four units leave the ratio just above its bound of one half, and eight pass
-1 % of THD at tt, because D swings 2 to 3 times further for the same OUT
-and Rd's resistance follows its drop. Five or six units meet both at tt and
-ff_hot, with 0.1 to 0.2 % of THD to spare. Every low range run at ss_cold
-lost its operating point to the transient fallback, even with nodesets on
-the main nodes, so ss_cold, where the high range's THD is already the
-largest (0.39 %), is not known. The bandwidth (131 to 133 kHz) and the gain
-from VDD (under 1) hold with room. An odd count cannot sit point-symmetric
-about C1, so six units, three point-symmetric pairs, is the candidate.
+D swings 2 to 4 times further for the same OUT in the low range, and Rd's
+resistance follows its drop, so THD rises as units move. At ss_cold, where
+the high range's THD is already the largest (0.39 %), four units are the
+only count under 1 %, and they leave the ratio just above its bound of one
+half. Five units would need the row's 300 mVpp rather than the bench's
+330 mVpp to pass, and cannot sit point-symmetric about C1. The low range as
+specified therefore needs a more linear Rd, or less swing at D, before it is
+built. The bandwidth (119 to 133 kHz) and the gain from VDD (at most 1.11)
+hold with room.
+
+The operating point converges from a supply sweep
+-------------------------------------------------
+
+Every low range run of the trial at ss_cold first lost its operating point to
+the transient fallback, with nodesets on the eleven main nodes too. A DC
+sweep of VDD from 0.4 V to 1.08 V in 10 mV steps, each point starting from
+the last, ends on the right operating point, and ``wrnodev`` writes every
+node's voltage there. With those voltages as nodesets, the operating point
+converged in its first iteration in every run. ``benches/blocks/gain_range_warm.sp``
+does the sweep and ``scripts/gain_range_trial`` passes its voltages in. The
+signoff benches still take their operating points from a cold start.
 
 Layout traps met
 ----------------
