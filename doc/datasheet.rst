@@ -465,4 +465,8 @@ Not met
      - flicker below 1 kHz
 
 The attempts behind the rows with records are in ``doc/attempts``, and
-``signoff/pending`` lists every unmet row and every part not built yet.
+``signoff/pending`` lists every unmet row and every part not built yet. The
+second gain range, the chopped OTA and the saturation detector are not
+built. The chopped OTA's decision run put 90 to 243 pA into FB, where the
+decision allowed about 3.6 pA. The gain range's trial found no count of
+switched units that meets both its Zt ratio and 1 % of THD at ss_cold.
