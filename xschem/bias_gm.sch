@@ -138,19 +138,19 @@ C {lab_pin.sym} 760 1160 0 0 {name=lx62 lab=VBN}
 C {lab_pin.sym} 800 1190 0 1 {name=lx63 lab=DEGEN}
 C {lab_pin.sym} 800 1160 0 1 {name=lx64 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MSTOFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {holds START low in power-down so the start-up stays off} 1240 -270 0 0 0.2 0.2 {}
+T {holds START low in power-down so the start-up stays off, minimum as START carries no current then} 1240 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -230 0 1 {name=lpd1 lab=START}
 C {lab_pin.sym} 1180 -200 0 0 {name=lpd2 lab=OFF}
 C {lab_pin.sym} 1220 -170 0 1 {name=lpd3 lab=VSS}
 C {lab_pin.sym} 1220 -200 0 1 {name=lpd4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MVBP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pulls VBP to VDD in power-down} 1240 -70 0 0 0.2 0.2 {}
+T {pulls VBP to VDD in power-down, 0.3 um empties CVBP's 2 pF within microseconds} 1240 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -30 0 1 {name=lpd5 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=lpd6 lab=ON}
 C {lab_pin.sym} 1220 30 0 1 {name=lpd7 lab=VBP}
 C {lab_pin.sym} 1220 0 0 1 {name=lpd8 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MVBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pulls VBN to VSS in power-down} 1240 130 0 0 0.2 0.2 {}
+T {pulls VBN to VSS in power-down, 0.3 um empties CVBN's 2 pF within microseconds} 1240 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 170 0 1 {name=lpd9 lab=VBN}
 C {lab_pin.sym} 1180 200 0 0 {name=lpd10 lab=OFF}
 C {lab_pin.sym} 1220 230 0 1 {name=lpd11 lab=VSS}

@@ -435,7 +435,7 @@ C {lab_pin.sym} -20 2200 0 0 {name=lb14 lab=bypass_bar}
 C {lab_pin.sym} 20 2230 0 1 {name=lb15 lab=TAIL}
 C {lab_pin.sym} 20 2200 0 1 {name=lb16 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MVRDOFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pulls VRD to VDD in power-down} 40 2530 0 0 0.2 0.2 {}
+T {pulls VRD to VDD in power-down, 0.3 um empties CVRD's 30 pF within tens of microseconds, its leakage the servo absorbs} 40 2530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2570 0 1 {name=lpd1 lab=VDD}
 C {lab_pin.sym} -20 2600 0 0 {name=lpd2 lab=ON}
 C {lab_pin.sym} 20 2630 0 1 {name=lpd3 lab=VRD}
@@ -453,7 +453,7 @@ C {lab_pin.sym} 500 2600 0 0 {name=lpd10 lab=OFF}
 C {lab_pin.sym} 540 2630 0 1 {name=lpd11 lab=VSS}
 C {lab_pin.sym} 540 2600 0 1 {name=lpd12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 2600 0 0 {name=MCGOFF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {discharges VCG in power-down} 820 2530 0 0 0.2 0.2 {}
+T {discharges VCG in power-down, minimum so its leakage stays small against M1's gate current} 820 2530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 2570 0 1 {name=lpd13 lab=VCG}
 C {lab_pin.sym} 760 2600 0 0 {name=lpd14 lab=OFF}
 C {lab_pin.sym} 800 2630 0 1 {name=lpd15 lab=VSS}

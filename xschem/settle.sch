@@ -69,13 +69,13 @@ C {lab_pin.sym} 500 220 0 0 {name=lpd10 lab=ON}
 C {lab_pin.sym} 540 250 0 1 {name=lpd11 lab=OFF}
 C {lab_pin.sym} 540 220 0 1 {name=lpd12 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=MOFN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {OFF driver} 820 150 0 0 0.2 0.2 {}
+T {OFF driver, half of MOFP for even edges} 820 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 190 0 1 {name=lpd13 lab=OFF}
 C {lab_pin.sym} 760 220 0 0 {name=lpd14 lab=ON}
 C {lab_pin.sym} 800 250 0 1 {name=lpd15 lab=VSS}
 C {lab_pin.sym} 800 220 0 1 {name=lpd16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=MS1OFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {holds the OTA's first stage at VDD in power-down, so M6 stays off while AO is pulled low} 1080 150 0 0 0.2 0.2 {}
+T {holds the OTA's first stage at VDD in power-down, so M6 stays off while AO is pulled low, 0.3 um outpulls the input pair's leakage and adds under 1 fF to STAGE1} 1080 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 190 0 1 {name=lpd17 lab=VDD}
 C {lab_pin.sym} 1020 220 0 0 {name=lpd18 lab=ON}
 C {lab_pin.sym} 1060 250 0 1 {name=lpd19 lab=STAGE1}
