@@ -124,7 +124,7 @@ To power the block down, take PD high. SETTLE may stay low. To wake it, take
 SETTLE high, then PD low, and take SETTLE low 5 ms after PD. The bias core
 starts again by itself. OUT then comes within 5 mV of its level 27.9 ms after
 SETTLE falls at tt, 41.3 ms at ff_hot and 98.0 ms at ss_cold (power-down bench,
-signoff run), and the last misses the project's 50 ms, see Not met. In
+signoff run, core extracted), and the last misses the project's 50 ms, see Not met. In
 power-down the block draws 4.1 nA at tt and 70.7 nA at ff_hot, read over a
 millisecond after 18 ms of power-down.
 

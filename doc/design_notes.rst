@@ -363,27 +363,32 @@ off, the input pair's leakage pulled STAGE1 to 0.69 V at ff_hot, M6 turned on
 and pushed 9.8 µA into the switch that held AO (operating point with PD high,
 schematic). A PMOS now holds STAGE1 at VDD in power-down. The follower's
 10 µm then leaked 62 nA from VDD into OUT's switch, and a PMOS in its drain
-cut that to 4 nA. What remains at ff_hot, about 71 nA, is the subthreshold
-leakage of the minimum-length logic and switches and of the bias core's wide
-devices.
+cut that to 4 nA (same operating point, each block's supply read apart). What
+remains at ff_hot, 71 nA there and 70.7 nA in the power-down bench of the
+signoff run with the core extracted, is the subthreshold leakage of the
+minimum-length logic and switches and of the bias core's wide devices.
 
 The filter nodes SINKG and VCG are discharged by minimum NMOS switches,
 because a switch's leakage at ff_hot (about 0.2 nA) is small against the
-sink's own gate current (about 1.3 nA). SINKRG and VCGRG carry two and four
+sink's own gate current (about 1.3 nA), both read from single devices at
+ff_hot in a scratch deck. SINKRG and VCGRG carry two and four
 of the same switches, in the ratio of their filter diodes, so that the
 leakage adds the same drop on both sides.
 
 Wake-up needs SETTLE for longer than power-up
 ---------------------------------------------
 
-With SETTLE held 2 ms after PD fell, as at power-up, AO still sat 140 mV
-above FB at tt when SETTLE fell, and OUT took 62 ms to come within 5 mV. In
+With SETTLE held 2 ms after PD fell, as at power-up, OUT took 62 ms at tt to
+come within 5 mV (power-down bench in signoff sim, core extracted). A scratch
+copy with more nodes saved (schematic) showed AO still 140 mV above FB when
+SETTLE fell. In
 power-down FB drifts down through the stack while AO sits at VSS, and after
 the wake-up the OTA rails until the fast mode has moved FB back. At power-up
 FB instead rises with VDD through the 88 C2 units on VDD. Holding SETTLE 5 ms
-after PD falls brings AO − FB at the release under 3 mV and the wake to 28 ms
-at tt. At ss_cold the wake stays near 98 ms, for the same reason as
-settle_ms (doc/attempts/wake_ms-*.txt).
+after PD falls brings AO − FB at the release under 3 mV (scratch copy) and
+the wake to 27.9 ms at tt (signoff run, core extracted). At ss_cold the wake
+stays near 98 ms, for the same reason as settle_ms
+(doc/attempts/wake_ms-*.txt).
 
 The second gain range is bound by THD and by the ratio
 -----------------------------------------------------
@@ -434,8 +439,9 @@ D swings 2 to 4 times further for the same OUT in the low range, and Rd's
 resistance follows its drop, so THD rises as units move. At ss_cold, where
 the high range's THD is already the largest (0.39 %), four units are the
 only count under 1 %, and they leave the ratio just above its bound of one
-half. Five units would need the row's 300 mVpp rather than the bench's
-330 mVpp to pass, and cannot sit point-symmetric about C1. The low range as
+half. Five units pass only if THD falls below 1 % between the bench's
+330 mVpp and the row's 300 mVpp, which was not run, and cannot sit
+point-symmetric about C1. The low range as
 specified therefore needs a more linear Rd, or less swing at D, before it is
 built. The bandwidth (119 to 133 kHz) and the gain from VDD (at most 1.11)
 hold with room.
@@ -451,6 +457,36 @@ node's voltage there. With those voltages as nodesets, the operating point
 converged in its first iteration in every run. ``benches/blocks/gain_range_warm.sp``
 does the sweep and ``scripts/gain_range_trial`` passes its voltages in. The
 signoff benches still take their operating points from a cold start.
+
+Transients that started from a failed operating point
+-----------------------------------------------------
+
+The recovery bench ran its light step from an operating point computed with
+abstol at 1e-14, set earlier for the power-up. At ss_cold that operating
+point fell back to a 10 µs transient from 0 V, and the bench read 171 ms for
+a step that started from a circuit still powering up (signoff run, core
+extracted). The light step now runs with the default abstol, the operating
+point converges, and the figure is 167 ms. A scratch copy (schematic) read
+the same light_ms with either abstol at tt and ss_cold. The first
+power-down bench had the same fault in its only transient. It now powers up
+from 0 V with uic, as the settle bench does.
+
+Bench slips met on the way
+--------------------------
+
+- The power-down bench first printed its averages under the rows' own names
+  before scaling them, so signoff read a raw negative current beside the
+  scaled one. The averages now have names of their own.
+- In ngspice a ``>`` inside ``let`` is an output redirection, not a
+  comparison, so a 0 or 1 figure written with it printed half the supply.
+  Use ``gt``.
+- The chopper trial's clocks started with every switch open, so the pair's
+  gates floated in the operating point. Phase ck now starts closed. A node
+  named ``inn`` inside the OTA copy was the port ``INN``, because ngspice
+  ignores case, and the sense source across them was a short.
+- Runs of one deck that differ only by a ``.param`` shared one folder under
+  ``build/blocks``. ``scripts/block_sim`` now takes ``TAG`` for a folder of
+  its own.
 
 Layout traps met
 ----------------

@@ -58,7 +58,8 @@ While PD is high every bias current stops. VBP and VRD go to VDD, VBN to
 VSS, the filter nodes of the sink and the gate bias are discharged, the
 divider of the pseudo-resistor opens, and AO, OUT and the OTA's first stage
 are pulled to their rails. The block then draws 70.7 nA at ff_hot and
-4.1 nA at tt, and OUT sits within 0.02 mV of VSS (power-down bench, signoff run). After PD falls the
+4.1 nA at tt, and OUT sits within 0.02 mV of VSS (power-down bench, signoff
+run, core extracted). After PD falls the
 bias core starts again by itself. SETTLE must be high while PD falls and stay
 high 5 ms after it, because in power-down FB drifts while AO sits at VSS, and
 with the 2 ms of power-up the OTA had not yet left its rail when SETTLE fell.
