@@ -278,7 +278,7 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        DLR, pulls VBP and VRD to VDD and VBN to VSS, and discharges SINKG,
        SINKRG, VCG and VCGRG. VBNF no longer exists. A switch cuts the
        follower's drain.
-     - rows ``pd_supply`` (read over the last millisecond of 20 ms in
+     - rows ``pd_supply`` (read over a millisecond after 18 ms of
        power-down), ``pd_out`` and ``wake_ms`` from the power-down bench
      - built, wake_ms missed at ss_cold (``signoff/pending``)
    * - 29
