@@ -1,7 +1,7 @@
 # distia build
 
 CELLS := bias_gm inbias cgstage ota capfb pseudores buffer settle
-BENCHES := ac noise swing idle pulse loop startup rd recovery settle power_down
+BENCHES := ac noise swing idle pulse loop startup rd recovery settle settle_light power_down
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/cells/%.spice)
@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy pytest klayout==0.30.12
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout pictures plots rules sim test unit signoff crossings swing_max recovery_crossings chopper_trial gain_range_trial clean
+.PHONY: all venv netlist layout pictures plots rules sim test unit signoff crossings swing_max recovery_crossings chopper_trial gain_range_trial op_mismatch clean
 
 all: netlist
 
@@ -111,6 +111,10 @@ swing_max: netlist $(PYTHON)
 # Run the recovery bench at the crossings
 recovery_crossings: netlist $(PYTHON)
 	$(PYTHON) scripts/recovery_crossings
+
+# Run the ac bench on the 8 mismatch samples at ss_cold and print each one's FB - DL and convergence
+op_mismatch: netlist layout $(PYTHON)
+	$(PYTHON) scripts/op_mismatch
 
 # Run the chopped OTA's decision run on mismatch samples at ff_hot and ss_cold
 chopper_trial: netlist

@@ -23,17 +23,35 @@ iph in 0 dc 0 ac 1
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
 * Allow 500 iterations for the first operating point and for each step of
-* gmin and source stepping. With the defaults of 100 and 50,
-* the operating point failed at ss_cold in most mismatch samples and fell back
-* to a short transient that leaves the OTA railed.
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
+* source stepping, and skip gmin stepping. Gmin stepping failed at ss_cold
+* where source stepping converges, took most of the CPU time, and left one
+* mismatch sample on the transient fallback.
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
+* Check the operating point in the dark
+op
+let fb_dl_mv = (v(xdut.fb) - v(xdut.dl)) * 1e3
+print fb_dl_mv
+if abs(fb_dl_mv) > 50
+  echo "ac: the operating point failed, FB is $&fb_dl_mv mV from DL"
+  quit 1
+end
+
 * Sweep in the dark
 ac dec 40 1 10meg
 wrdata ac_dark.txt v(out)
 
-* Sweep with 10 nA of DC light
+* Check the operating point with 10 nA of DC light
 alter @iph[dc] = 10e-9
+op
+let fb_dl_light_mv = (v(xdut.fb) - v(xdut.dl)) * 1e3
+print fb_dl_light_mv
+if abs(fb_dl_light_mv) > 50
+  echo "ac: the operating point with light failed, FB is $&fb_dl_light_mv mV from DL"
+  quit 1
+end
+
+* Sweep with 10 nA of DC light
 ac dec 40 1 10meg
 wrdata ac_light.txt v(out)
 

@@ -22,10 +22,10 @@ xdiode in 0 photodiode
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
 * Allow 500 iterations for the first operating point and for each step of
-* gmin and source stepping. With the defaults of 100 and 50,
-* the operating point failed at ss_cold in most mismatch samples and fell back
-* to a short transient that leaves the OTA railed.
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
+* source stepping, and skip gmin stepping. Gmin stepping failed at ss_cold
+* where source stepping converges, took most of the CPU time, and left one
+* mismatch sample on the transient fallback.
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
 * Average the supply current and OUT over the second millisecond
 tran 2u 2m

@@ -62,12 +62,15 @@ cw_stage1 stage1 0 3f
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
 * Allow 500 iterations for the first operating point and for each step of
-* gmin and source stepping. With the defaults of 100 and 50,
-* the operating point failed at ss_cold in most mismatch samples and fell back
-* to a short transient that leaves the OTA railed.
+* gmin and source stepping. Unlike the other benches of the whole circuit,
+* this one keeps gmin stepping ahead of source stepping, because source
+* stepping alone fell back to a transient operating point at ss_cold in a
+* mismatch sample where gmin stepping first converged.
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Read the DC current into the OTA's FB input
+let vsupply = @vdd[dc]
+set supply = $&vsupply
 op
 let fb_leak_pa = abs(i(vleak)) * 1e12
 let ao_fb_mv = (v(ao) - v(fb)) * 1e3
@@ -91,16 +94,16 @@ wrdata loop_servo.txt loop_servo
 
 * Hold SETTLE high and break the OTA loop again
 reset
-alter @vsettle[dc] = $&op1.v(vdd)
-alter @vsettle[pulse] = [ $&op1.v(vdd) $&op1.v(vdd) 0 10n 10n 1 2 ]
+alter @vsettle[dc] = $supply
+alter @vsettle[pulse] = [ $supply $supply 0 10n 10n 1 2 ]
 ac dec 40 0.1 100meg
 let loop_ota_settle = -v(fb) / v(inn)
 wrdata loop_ota_settle.txt loop_ota_settle
 
 * Check that FAST is high with SETTLE high
 reset
-alter @vsettle[dc] = $&op1.v(vdd)
-alter @vsettle[pulse] = [ $&op1.v(vdd) $&op1.v(vdd) 0 10n 10n 1 2 ]
+alter @vsettle[dc] = $supply
+alter @vsettle[pulse] = [ $supply $supply 0 10n 10n 1 2 ]
 op
 let fast_v = v(fast)
 print fast_v

@@ -296,6 +296,43 @@ def last_fall(time, signal, level, start):
     return falls[-1] if falls else float(start)
 
 
+# Simulator log
+
+def operating_points_converged(path):
+    """Check an ngspice log for an operating point that fell back to the transient one.
+
+    ngspice notes 'Transient op started' when every stepping method failed, and the state
+    it then reports is a short transient from the sources' start, not the circuit's DC point.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file, so the run's operating points cannot be checked")
+    text = path.read_text(errors="replace")
+    if "Circuit:" not in text:
+        raise MeasureError(f"{path}: not an ngspice log")
+    if "Transient op started" in text:
+        raise MeasureError(f"{path}: an operating point fell back to a transient one")
+    return text.count("Starting source stepping")
+
+
+def printed_figure(path, name):
+    """The first value that an ngspice log printed as 'name = value'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file, so the simulation wrote nothing")
+    for line in path.read_text(errors="replace").splitlines():
+        word, equals, value = line.partition("=")
+        if equals and word.strip() == name:
+            try:
+                number = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}: {name} is not a number: {value.strip()[:40]!r}") from None
+            if not math.isfinite(number):
+                raise MeasureError(f"{path}: {name} is not finite")
+            return number
+    raise MeasureError(f"{path}: the run printed no {name}")
+
+
 # Output
 
 def report(figures):

@@ -23,12 +23,21 @@ iph in 0 dc 0 ac 1
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
 * Allow 500 iterations for the first operating point and for each step of
-* gmin and source stepping. With the defaults of 100 and 50,
-* the operating point failed at ss_cold in most mismatch samples and fell back
-* to a short transient that leaves the OTA railed.
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
+* source stepping, and skip gmin stepping. Gmin stepping failed at ss_cold
+* where source stepping converges, took most of the CPU time, and left one
+* mismatch sample on the transient fallback.
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 
 .control
+* Check the operating point
+op
+let fb_dl_mv = (v(xdut.fb) - v(xdut.dl)) * 1e3
+print fb_dl_mv
+if abs(fb_dl_mv) > 50
+  echo "noise: the operating point failed, FB is $&fb_dl_mv mV from DL"
+  quit 1
+end
+
 * Refer the output noise to the photocurrent source
 noise v(out) iph dec 20 5 200k
 setplot noise1

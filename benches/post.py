@@ -134,11 +134,21 @@ def power_down():
     })
 
 
+def operating_points():
+    """Refuse a run in which any operating point fell back to a transient one, and print how many
+    needed source stepping."""
+    measure.report({"op_source_stepped": measure.operating_points_converged(folder() / "run.log")})
+
+
+def nothing():
+    """A bench whose deck prints every figure itself."""
+
+
 BENCHES = {"ac": ac, "noise": noise, "swing": swing, "loop": loop, "recovery": recovery, "settle": settle,
-           "power_down": power_down}
+           "power_down": power_down, "idle": nothing, "pulse": nothing, "rd": nothing, "startup": nothing}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
         sys.exit(2)
-    measure.run(BENCHES[sys.argv[1]])
+    measure.run(lambda: (operating_points(), BENCHES[sys.argv[1]]()))

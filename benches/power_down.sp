@@ -21,19 +21,26 @@ vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0
 + 99.99m 0 99.99001m {vdd} 105.01m {vdd} 105.01001m 0)
 rsettle settle_drive settle 1k
 
-* Allow 500 iterations for the operating point and for each step of gmin and
-* source stepping, as the other benches of the whole circuit. The tighter
+* Allow 500 iterations for the operating point and for each step of source
+* stepping, and skip gmin stepping, as the other benches of the whole circuit. The tighter
 * abstol of the transient is set after the operating point, which does not
 * converge with it.
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
-* Read the final level from the operating point, and refuse one that fell
-* back to a transient one
-op
-let out_final = v(out)
-let fb_error = abs(v(xdut.fb) - v(xdut.dl))
-if fb_error > 0.05
-  echo "power_down: the operating point failed, FB is $&fb_error V from DL"
+* Find the operating point by sweeping the supply up from 0 V, each point
+* from the last, and read it at the last point. A plain operating point at
+* ss_cold can miss the OTA's turn-on near 0.49 V and fall back to a transient.
+let vsupply = @vdd[dc]
+set supply = $&vsupply
+dc vdd 0 $&vsupply 5m
+let last = length(v(out)) - 1
+let out_final = v(out)[last]
+let fb_dl_mv = (v(xdut.fb)[last] - v(xdut.dl)[last]) * 1e3
+print fb_dl_mv
+
+* Refuse an operating point with FB away from DL
+if abs(fb_dl_mv) > 50
+  echo "power_down: the operating point failed, FB is $&fb_dl_mv mV from DL"
   quit 1
 end
 echo "$&out_final 105.01e-3" > power_down_finals.txt

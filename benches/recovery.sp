@@ -19,34 +19,39 @@ xdiode in 0 photodiode
 iph in 0 dc 0 pulse(0 0 1 2u 2u 1 2)
 
 * Allow 500 iterations for the first operating point and for each step of
-* gmin and source stepping. With the defaults of 100 and 50,
-* the operating point failed at ss_cold in most mismatch samples and fell back
-* to a short transient that leaves the OTA railed.
+* source stepping, and skip gmin stepping. Gmin stepping failed at ss_cold
+* where source stepping converges, took most of the CPU time, and left one
+* mismatch sample on the transient fallback.
 * The tighter abstol of the transients is set after the operating points,
 * which do not converge with it.
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
-* Read the settled output in the dark and with 10 nA of light, and refuse an
-* operating point that fell back to a transient one
-op
-let out_dark = v(out)
-let error_dark = abs(v(xdut.fb) - v(xdut.dl))
+* Read the settled output in the dark and with 10 nA of light. Find each
+* operating point by sweeping the supply up from 0 V, each point from the
+* last, because a plain operating point at ss_cold can miss the OTA's turn-on
+* near 0.49 V and fall back to a transient one.
+let vsupply = @vdd[dc]
+set supply = $&vsupply
+dc vdd 0 $&vsupply 5m iph 0 10n 10n
+let points = length(v(out)) / 2
+let dark = points - 1
+let light = 2 * points - 1
+let out_dark = v(out)[dark]
+let out_light = v(out)[light]
+let error_dark = abs(v(xdut.fb)[dark] - v(xdut.dl)[dark])
+let error_light = abs(v(xdut.fb)[light] - v(xdut.dl)[light])
+
+* Refuse an operating point with FB away from DL
 if error_dark > 0.05
   echo "recovery: the operating point in the dark failed, FB is $&error_dark V from DL"
   quit 1
 end
-
-* Sweep the light up to 10 nA from the dark operating point, because a fresh
-* operating point with light does not converge
-dc iph 0 10n 1n
-let out_light = v(out)[10]
-let error_light = abs(v(xdut.fb)[10] - v(xdut.dl)[10])
 if error_light > 0.05
-  echo "recovery: the sweep to 10 nA of light failed, FB is $&error_light V from DL"
+  echo "recovery: the operating point with light failed, FB is $&error_light V from DL"
   quit 1
 end
-echo "$&op1.out_dark $&dc1.out_light" > finals.txt
-echo "$&op1.v(vdd)" > supply.txt
+echo "$&out_dark $&out_light" > finals.txt
+echo "$supply" > supply.txt
 
 * Power up from 0 V with SETTLE held. The slowest pole, the pseudo-resistor
 * with C1, is near 20 ms, and 200 ms holds several of it. A 10 us step limit
@@ -57,7 +62,7 @@ wrdata recovery_power.txt v(out)
 wrdata recovery_power_fast.txt v(xdut.fast)
 
 * Step the light from 0 to 10 nA at 1 ms, from the operating point
-alter @vdd[pwl] = [ 0 $&op1.v(vdd) 1 $&op1.v(vdd) ]
+alter @vdd[pwl] = [ 0 $supply 1 $supply ]
 alter @iph[pulse] = [ 0 10n 1m 2u 2u 1 2 ]
 alter @vsettle[pwl] = [ 0 0 1 0 ]
 

@@ -18,20 +18,26 @@ rsettle settle_drive settle 1k
 vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
 rpd pd_drive pd 1k
 
-* Allow 500 iterations for the operating point and for each step of gmin and
-* source stepping, as the other benches of the whole circuit. The tighter
+* Allow 500 iterations for the operating point and for each step of source
+* stepping, and skip gmin stepping, as the other benches of the whole circuit. The tighter
 * abstol of the transient is set after the operating point, which does not
 * converge with it.
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
-* Read the final level from the operating point with SETTLE low
-op
-let out_final = v(out)
-let fb_error = abs(v(xdut.fb) - v(xdut.dl))
+* Find the operating point by sweeping the supply up from 0 V, each point
+* from the last, and read it at the last point. A plain operating point at
+* ss_cold can miss the OTA's turn-on near 0.49 V and fall back to a transient.
+let vsupply = @vdd[dc]
+set supply = $&vsupply
+dc vdd 0 $&vsupply 5m
+let last = length(v(out)) - 1
+let out_final = v(out)[last]
+let fb_dl_mv = (v(xdut.fb)[last] - v(xdut.dl)[last]) * 1e3
+print fb_dl_mv
 
-* Refuse an operating point that fell back to a transient one
-if fb_error > 0.05
-  echo "settle: the operating point failed, FB is $&fb_error V from DL"
+* Refuse an operating point with FB away from DL
+if abs(fb_dl_mv) > 50
+  echo "settle: the operating point failed, FB is $&fb_dl_mv mV from DL"
   quit 1
 end
 echo "$&out_final 2.01e-3" > settle_finals.txt
@@ -42,6 +48,6 @@ option abstol=1e-14 chgtol=1e-16
 tran 0.1u 100m 0 10u uic
 wrdata settle_out.txt v(out)
 wrdata settle_fast.txt v(xdut.fast)
-echo "$&op1.v(vdd)" > settle_supply.txt
+echo "$supply" > settle_supply.txt
 .endc
 .end

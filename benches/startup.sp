@@ -21,14 +21,19 @@ xdiode in 0 photodiode
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
 * Allow 500 iterations for the first operating point and for each step of
-* gmin and source stepping. With the defaults of 100 and 50,
-* the operating point failed at ss_cold in most mismatch samples and fell back
-* to a short transient that leaves the OTA railed.
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
+* source stepping, and skip gmin stepping. Gmin stepping failed at ss_cold
+* where source stepping converges, took most of the CPU time, and left one
+* mismatch sample on the transient fallback.
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
-* Take the running core's level from the operating point
-op
-let degen_op = v(xdut.xbias.degen)
+* Take the running core's level from the operating point. Find it by sweeping the supply up from 0 V, each point
+* from the last, and read it at the last point. A plain operating point at
+* ss_cold can miss the OTA's turn-on near 0.49 V and fall back to a transient.
+let vsupply = @vdd[dc]
+set supply = $&vsupply
+dc vdd 0 $&vsupply 5m
+let last = length(v(xdut.xbias.degen)) - 1
+let degen_op = v(xdut.xbias.degen)[last]
 print degen_op
 set degen_op = $&degen_op
 

@@ -23,9 +23,10 @@ iph in 0 dc 1e-9 ac 1 sin(1e-9 1e-9 1e3)
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
 * Allow 500 iterations for the first operating point and for each step of
-* gmin and source stepping. With the defaults of 100 and 50,
-* the operating point failed at ss_cold in most mismatch samples and fell back
-* to a short transient that leaves the OTA railed.
+* gmin and source stepping. Unlike the other benches of the whole circuit,
+* this one keeps gmin stepping ahead of source stepping, because source
+* stepping alone fell back to a transient operating point at ss_cold in a
+* mismatch sample where gmin stepping first converged.
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
 .control
 * Size the sine for 320 mV peak-to-peak at OUT from the 1 kHz gain

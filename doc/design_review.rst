@@ -3,8 +3,8 @@ Design review
 
 The plan of distia was reviewed before any circuit was drawn, and a second
 review of the plan added two cases. A third review, after the first
-circuit, added findings 13 to 23, and a fourth, after the extracted core,
-findings 24 to 30. Each finding below is kept with its
+circuit, added findings 13 to 23, a fourth, after the extracted core,
+findings 24 to 30, and a fifth, after SETTLE and PD, findings 31 to 37. Each finding below is kept with its
 failing case, its severity, the fix that was made and the bench or run that
 covers it. The "Status" column says whether that run exists now or comes with
 later work. Row and bench names are those of ``signoff/distia.toml``.
@@ -297,3 +297,68 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - ``scripts/chopper_trial`` on ``benches/blocks/chopper_trial.sp``
      - run, the chopped OTA missed both bounds and is not built
        (``doc/design_notes.rst``, ``signoff/pending``)
+   * - 31
+     - Moving five C2 units onto AO for the low gain range raises the OTA
+       loop's feedback factor from 4/100 to 9/100, and the 0.6 pF Miller
+       capacitor then leaves 47 to 53° of margin.
+     - serious
+     - The compensation is sized for both ranges, or switched with GAIN.
+     - the loop bench in both ranges at every corner, also with SETTLE
+       high, and the bandwidth at ss_cold in both ranges
+     - not built, the second gain range is listed in ``signoff/pending``
+   * - 32
+     - 100 nA of light at ss_cold rails the OTA low, the stack drains FB
+       towards 0.35 V within about 12 ms, and 2 ms of SETTLE leave OUT on its
+       rail for minutes after the light ends.
+     - serious
+     - The stack is kept from draining FB while the OTA rails, or the fast
+       mode moves FB as fast in both directions, and the host raises SETTLE
+       again while OUT stays on a rail.
+     - a project row on 100 nA held for 100 ms then dark, with SETTLE as
+       the datasheet says, at every corner
+     - not built, recovery after light steps and overloads is listed in
+       ``signoff/pending``
+   * - 33
+     - A delay capacitor held only by a small current floats while source
+       stepping has the supply low, and an earlier timer lost the operating
+       point at ss_cold in every run.
+     - serious
+     - The operating point is made sturdy first (``doc/design_notes.rst``).
+       Every node of the delay sits at a rail through a conducting device in
+       both DC states, and a Schmitt trigger ends the delay.
+     - STATUS33
+     - STATUS33B
+   * - 34
+     - A minimum NMOS reset switch leaks 0.14 to 0.29 nA at ff_hot, so a
+       timer of a few tenths of a nanoamp stretches or never ends there, and
+       the stack stays at 43 MΩ.
+     - serious
+     - The timing current is at least ten times the reset switch's leakage
+       at ff_hot, and the delay is printed at every corner and crossing.
+     - STATUS34
+     - STATUS34B
+   * - 35
+     - A supply sweep to each operating point costs about 259 s of CPU, and
+       CI solves about 62 of them.
+     - minor
+     - The way to the operating point is chosen by the CPU time of the whole
+       of CI.
+     - STATUS35
+     - STATUS35B
+   * - 36
+     - With Rd's replica sink on SINKG, the filter diodes carry 2.6 and
+       1.3 nA at ff_hot, and one discharge switch on SINKG and two on SINKRG
+       part their drops again.
+     - minor
+     - SINKG takes two discharge switches and SINKRG one, as the diodes
+       carry two gates and one.
+     - STATUS36
+     - STATUS36B
+   * - 37
+     - The low range's THD grows with amplitude, and a sine sized for
+       320 mVpp reads about 1.05 % at ss_cold with five units.
+     - minor
+     - The low range's swing bench sizes its sine for 300 mVpp.
+     - the low range's swing bench at every corner and its THD on the 8
+       mismatch samples
+     - not built, the second gain range is listed in ``signoff/pending``

@@ -223,7 +223,10 @@ def test_ac_response_needs_rising_frequency():
         measure.ac_response(CASES / "table_falling.txt")
 
 
-def run_post(bench, folder):
+def run_post(bench, folder, log="op_converged.log"):
+    """Run a post script on a folder, beside an ngspice log of the run unless the folder has one."""
+    if log and not (folder / "run.log").exists():
+        (folder / "run.log").write_text((CASES / log).read_text())
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), bench],
                           capture_output=True, text=True, env=environment)
@@ -234,6 +237,58 @@ def test_post_fails_clearly_without_its_file(tmp_path):
         done = run_post(bench, tmp_path)
         assert done.returncode == 1
         assert "no such file" in done.stderr
+
+
+def test_operating_points_counts_source_stepping():
+    assert measure.operating_points_converged(CASES / "op_converged.log") == 1
+
+
+def test_operating_points_refuse_a_fallback_a_missing_log_and_another_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="fell back"):
+        measure.operating_points_converged(CASES / "op_fallback.log")
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.operating_points_converged(tmp_path / "run.log")
+    with pytest.raises(measure.MeasureError, match="not an ngspice log"):
+        measure.operating_points_converged(CASES / "table_good.txt")
+
+
+def test_printed_figure_reads_its_own_name_only(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("fb_dl_light_mv = -2.5\nfb_dl_mv = 9.2098883106e+00\n")
+    assert measure.printed_figure(log, "fb_dl_mv") == pytest.approx(9.2098883106)
+    assert measure.printed_figure(log, "fb_dl_light_mv") == pytest.approx(-2.5)
+
+
+def test_printed_figure_refuses_a_missing_name_a_garbled_value_and_a_missing_file(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("fb_dl_mv = nan\nao = x\n")
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.printed_figure(log, "fb_dl_mv")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.printed_figure(log, "ao")
+    with pytest.raises(measure.MeasureError, match="printed no"):
+        measure.printed_figure(log, "zt")
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.printed_figure(tmp_path / "other.log", "fb_dl_mv")
+
+
+def test_post_refuses_a_run_whose_operating_point_fell_back(tmp_path):
+    for bench in ("ac", "idle", "startup"):
+        done = run_post(bench, tmp_path, log="op_fallback.log")
+        assert done.returncode == 1
+        assert "fell back" in done.stderr
+
+
+def test_post_refuses_a_run_without_its_log(tmp_path):
+    done = run_post("pulse", tmp_path, log=None)
+    assert done.returncode == 1
+    assert "run.log: no such file" in done.stderr
+
+
+def test_post_of_a_bench_without_records_prints_the_stepping_count(tmp_path):
+    done = run_post("rd", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "op_source_stepped = 1" in done.stdout
 
 
 def test_post_ac_prints_figures(tmp_path):

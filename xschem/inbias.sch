@@ -323,22 +323,22 @@ C {sg13g2_pr/cap_cmim.sym} 1820 1540 0 0 {name=CVRD model=cap_cmim w=141.4e-6 l=
 T {30 pF on VRD, returned to VDD, the servo's dominant pole, loop crossing near 400 Hz at tt (loop bench)} 1860 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1510 0 1 {name=l241 lab=VDD}
 C {lab_pin.sym} 1820 1570 0 1 {name=l242 lab=VRD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 220 0 0 {name=MFSR l=10u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pseudo-resistor for the two replica gates, twice MFS so the drops match} 1860 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 220 0 0 {name=MFSR l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pseudo-resistor for MSR's gate alone, half of MFS, so both carry one gate per 0.3 um and their drops match} 1860 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 190 0 1 {name=lx1 lab=SINKR}
 C {lab_pin.sym} 1800 220 0 0 {name=lx2 lab=SINKR}
 C {lab_pin.sym} 1840 250 0 1 {name=lx3 lab=SINKRG}
 C {lab_pin.sym} 1840 220 0 1 {name=lx4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MFS l=10u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink gate filter pseudo-resistor, carries the gate current of MSK alone} 40 370 0 0 0.2 0.2 {}
+T {sink gate filter pseudo-resistor, carries the gate currents of MSK and MRS} 40 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 410 0 1 {name=lx5 lab=SINKR}
 C {lab_pin.sym} -20 440 0 0 {name=lx6 lab=SINKR}
 C {lab_pin.sym} 20 470 0 1 {name=lx7 lab=SINKG}
 C {lab_pin.sym} 20 440 0 1 {name=lx8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MRS l=180u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of I_B for the Rd replica, on the replica gate so the sink filter carries one gate} 820 370 0 0 0.2 0.2 {}
+T {copy of I_B for the Rd replica, on the sink's own gate, so the servo follows SINKG as it settles after the bypass ends} 820 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 410 0 1 {name=lx9 lab=REPLICA}
-C {lab_pin.sym} 760 440 0 0 {name=lx10 lab=SINKRG}
+C {lab_pin.sym} 760 440 0 0 {name=lx10 lab=SINKG}
 C {lab_pin.sym} 800 470 0 1 {name=lx11 lab=VSS}
 C {lab_pin.sym} 800 440 0 1 {name=lx12 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=MRR l=76u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -440,14 +440,14 @@ C {lab_pin.sym} 20 2570 0 1 {name=lpd1 lab=VDD}
 C {lab_pin.sym} -20 2600 0 0 {name=lpd2 lab=ON}
 C {lab_pin.sym} 20 2630 0 1 {name=lpd3 lab=VRD}
 C {lab_pin.sym} 20 2600 0 1 {name=lpd4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2600 0 0 {name=MSGOFF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {discharges SINKG in power-down, minimum so its leakage stays near MSK's gate current} 300 2530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2600 0 0 {name=MSGOFF l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {discharges SINKG in power-down, two minimum switches as MFS carries two gates, so the leakage adds alike to both filter diodes} 300 2530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 2570 0 1 {name=lpd5 lab=SINKG}
 C {lab_pin.sym} 240 2600 0 0 {name=lpd6 lab=OFF}
 C {lab_pin.sym} 280 2630 0 1 {name=lpd7 lab=VSS}
 C {lab_pin.sym} 280 2600 0 1 {name=lpd8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2600 0 0 {name=MSRGOFF l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {as MSGOFF, two of them because MFSR carries two gates} 560 2530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2600 0 0 {name=MSRGOFF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {discharges SINKRG in power-down, one minimum switch for MFSR's one gate} 560 2530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 2570 0 1 {name=lpd9 lab=SINKRG}
 C {lab_pin.sym} 500 2600 0 0 {name=lpd10 lab=OFF}
 C {lab_pin.sym} 540 2630 0 1 {name=lpd11 lab=VSS}

@@ -16,7 +16,8 @@ cpd in 0 1p
 idark in 0 100p
 iph in 0 dc 0 ac 1
 
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
+* Skip gmin stepping, as the benches of the whole circuit do
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
 * Print the levels the block decks start from
 op

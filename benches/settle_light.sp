@@ -1,0 +1,51 @@
+* distia settle bench under light
+
+.include ../netlist/distia.spice
+.include photodiode.spice
+.include supply_ramp.spice
+
+* 10 nA of DC light, the top of the input range, from the start
+xdut vdd 0 in out settle pd distia
+cload out 0 2p
+xdiode in 0 photodiode
+iph in 0 dc 10n
+
+* SETTLE through 1 kOhm. It follows VDD up and is held high for T_SETTLE = 2 ms
+* after VDD is in range (10 us), then falls in 10 ns at 2.01 ms.
+vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0)
+rsettle settle_drive settle 1k
+
+* PD held low through 1 kOhm with 10 ns edges
+vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+rpd pd_drive pd 1k
+
+* Go from the first iteration straight to source stepping, as the other
+* benches of the whole circuit
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
+.control
+* Find the operating point under light by sweeping the supply up from 0 V, each point
+* from the last, and read it at the last point. A plain operating point at
+* ss_cold can miss the OTA's turn-on near 0.49 V and fall back to a transient.
+let vsupply = @vdd[dc]
+set supply = $&vsupply
+dc vdd 0 $&vsupply 5m
+let last = length(v(out)) - 1
+let out_final = v(out)[last]
+let fb_dl_mv = (v(xdut.fb)[last] - v(xdut.dl)[last]) * 1e3
+print fb_dl_mv
+
+* Refuse an operating point with FB away from DL
+if abs(fb_dl_mv) > 50
+  echo "settle_light: the operating point failed, FB is $&fb_dl_mv mV from DL"
+  quit 1
+end
+echo "$&out_final 2.01e-3" > settle_finals.txt
+
+* Power up from 0 V with SETTLE held, as the dark settle bench
+option abstol=1e-14 chgtol=1e-16
+tran 0.1u 100m 0 10u uic
+wrdata settle_out.txt v(out)
+wrdata settle_fast.txt v(xdut.fast)
+echo "$supply" > settle_supply.txt
+.endc
+.end
