@@ -23,7 +23,7 @@ xcap VDD VSS AO FB capfb
 xpseudo VDD VSS VBP AO FB DLR FAST ON OFF pseudores
 
 * Control inputs: SETTLE for the fast mode, PD for power-down
-xsettle VDD VSS SETTLE PD FAST BYPASS ON OFF STAGE1 settle
+xsettle VDD VSS SETTLE PD FAST BYPASS ON OFF STAGE1 VBP settle
 
 * Output buffer
 xbuf VDD VSS AO OUT VBN OFF buffer

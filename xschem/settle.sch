@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {settle: SETTLE and PD inputs, FAST for the pseudo-resistor and BYPASS for the bias filters, ON and OFF for the power-down switches, and the OTA's STAGE1 pull-up} -400 -500 0 0 0.3 0.3 {}
+T {settle: SETTLE and PD inputs, FAST for the pseudo-resistor, BYPASS for the bias filters, ON and OFF for the power-down switches, and the OTA's STAGE1 pull-up. FAST is high while SETTLE or PD is high and falls about 5 ms after both are low, when a current from VBP has charged 10 pF to a Schmitt trigger's threshold} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=SETTLE}
@@ -14,6 +14,7 @@ C {opin.sym} -400 -260 0 0 {name=p8 lab=BYPASS}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=ON}
 C {opin.sym} -400 -220 0 0 {name=p10 lab=OFF}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=STAGE1}
+C {ipin.sym} -400 -180 0 0 {name=p12 lab=VBP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {SETTLE input inverter, no pull, logic size} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
@@ -38,18 +39,6 @@ C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=BYPASS}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=settle_bar}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {FAST follows SETTLE, minimum length as MBP} 1080 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1060 -30 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=settle_bar}
-C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=FAST}
-C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MFN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {FAST inverter} 1340 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=FAST}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=settle_bar}
-C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PD input inverter, no pull, logic size} 40 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 190 0 1 {name=lpd1 lab=VDD}
@@ -80,3 +69,199 @@ C {lab_pin.sym} 1060 190 0 1 {name=lpd17 lab=VDD}
 C {lab_pin.sym} 1020 220 0 0 {name=lpd18 lab=ON}
 C {lab_pin.sym} 1060 250 0 1 {name=lpd19 lab=STAGE1}
 C {lab_pin.sym} 1060 220 0 1 {name=lpd20 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MNORP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {run is NOR of PD and SETTLE, the PD device on top so that its middle node sits at VDD while PD is low, logic size} 40 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 410 0 1 {name=ld1 lab=VDD}
+C {lab_pin.sym} -20 440 0 0 {name=ld2 lab=PD}
+C {lab_pin.sym} 20 470 0 1 {name=ld3 lab=nor_middle}
+C {lab_pin.sym} 20 440 0 1 {name=ld4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 440 0 0 {name=MNORP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR, see MNORP1} 300 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 410 0 1 {name=ld5 lab=nor_middle}
+C {lab_pin.sym} 240 440 0 0 {name=ld6 lab=SETTLE}
+C {lab_pin.sym} 280 470 0 1 {name=ld7 lab=run}
+C {lab_pin.sym} 280 440 0 1 {name=ld8 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 440 0 0 {name=MNORN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NOR, logic size} 560 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 410 0 1 {name=ld9 lab=run}
+C {lab_pin.sym} 500 440 0 0 {name=ld10 lab=PD}
+C {lab_pin.sym} 540 470 0 1 {name=ld11 lab=VSS}
+C {lab_pin.sym} 540 440 0 1 {name=ld12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=MNORN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NOR, logic size} 820 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 410 0 1 {name=ld13 lab=run}
+C {lab_pin.sym} 760 440 0 0 {name=ld14 lab=SETTLE}
+C {lab_pin.sym} 800 470 0 1 {name=ld15 lab=VSS}
+C {lab_pin.sym} 800 440 0 1 {name=ld16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=MNORKEEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the NOR's middle node at VSS in power-down} 1080 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 410 0 1 {name=ld17 lab=nor_middle}
+C {lab_pin.sym} 1020 440 0 0 {name=ld18 lab=PD}
+C {lab_pin.sym} 1060 470 0 1 {name=ld19 lab=VSS}
+C {lab_pin.sym} 1060 440 0 1 {name=ld20 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 440 0 0 {name=MRESETP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset is SETTLE or PD, logic size} 1340 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 410 0 1 {name=ld21 lab=VDD}
+C {lab_pin.sym} 1280 440 0 0 {name=ld22 lab=run}
+C {lab_pin.sym} 1320 470 0 1 {name=ld23 lab=reset}
+C {lab_pin.sym} 1320 440 0 1 {name=ld24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 440 0 0 {name=MRESETN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset inverter} 1600 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 410 0 1 {name=ld25 lab=reset}
+C {lab_pin.sym} 1540 440 0 0 {name=ld26 lab=run}
+C {lab_pin.sym} 1580 470 0 1 {name=ld27 lab=VSS}
+C {lab_pin.sym} 1580 440 0 1 {name=ld28 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MTIMING1 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timing current, 8 in series of 0.3u/80u for 1.3 nA at tt, which charges 10 pF to the trip in 5.7 ms. It is 1/780 of a core branch at about the core's current density, so it tracks the core} 40 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 630 0 1 {name=ld29 lab=VDD}
+C {lab_pin.sym} -20 660 0 0 {name=ld30 lab=timing_gate}
+C {lab_pin.sym} 20 690 0 1 {name=ld31 lab=timing_1}
+C {lab_pin.sym} 20 660 0 1 {name=ld32 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=MTIMING2 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timing stack, see MTIMING1} 300 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 630 0 1 {name=ld33 lab=timing_1}
+C {lab_pin.sym} 240 660 0 0 {name=ld34 lab=timing_gate}
+C {lab_pin.sym} 280 690 0 1 {name=ld35 lab=timing_2}
+C {lab_pin.sym} 280 660 0 1 {name=ld36 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 660 0 0 {name=MTIMING3 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timing stack, see MTIMING1} 560 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 630 0 1 {name=ld37 lab=timing_2}
+C {lab_pin.sym} 500 660 0 0 {name=ld38 lab=timing_gate}
+C {lab_pin.sym} 540 690 0 1 {name=ld39 lab=timing_3}
+C {lab_pin.sym} 540 660 0 1 {name=ld40 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=MTIMING4 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timing stack, see MTIMING1} 820 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 630 0 1 {name=ld41 lab=timing_3}
+C {lab_pin.sym} 760 660 0 0 {name=ld42 lab=timing_gate}
+C {lab_pin.sym} 800 690 0 1 {name=ld43 lab=timing_4}
+C {lab_pin.sym} 800 660 0 1 {name=ld44 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=MTIMING5 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timing stack, see MTIMING1} 1080 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 630 0 1 {name=ld45 lab=timing_4}
+C {lab_pin.sym} 1020 660 0 0 {name=ld46 lab=timing_gate}
+C {lab_pin.sym} 1060 690 0 1 {name=ld47 lab=timing_5}
+C {lab_pin.sym} 1060 660 0 1 {name=ld48 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=MTIMING6 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timing stack, see MTIMING1} 1340 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 630 0 1 {name=ld49 lab=timing_5}
+C {lab_pin.sym} 1280 660 0 0 {name=ld50 lab=timing_gate}
+C {lab_pin.sym} 1320 690 0 1 {name=ld51 lab=timing_6}
+C {lab_pin.sym} 1320 660 0 1 {name=ld52 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 660 0 0 {name=MTIMING7 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timing stack, see MTIMING1} 1600 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 630 0 1 {name=ld53 lab=timing_6}
+C {lab_pin.sym} 1540 660 0 0 {name=ld54 lab=timing_gate}
+C {lab_pin.sym} 1580 690 0 1 {name=ld55 lab=timing_7}
+C {lab_pin.sym} 1580 660 0 1 {name=ld56 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 660 0 0 {name=MTIMING8 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timing stack, see MTIMING1} 1860 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1840 630 0 1 {name=ld57 lab=timing_7}
+C {lab_pin.sym} 1800 660 0 0 {name=ld58 lab=timing_gate}
+C {lab_pin.sym} 1840 690 0 1 {name=ld59 lab=timing}
+C {lab_pin.sym} 1840 660 0 1 {name=ld60 lab=VDD}
+C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=RGATE w=0.5e-6 l=200e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+T {about 100 kOhm, isolates VBP from the 190 um2 of timing gate. Without it, the bias core's restart after power-down stopped transients with timestep too small} 40 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 850 0 1 {name=ld61 lab=VBP}
+C {lab_pin.sym} 0 910 0 1 {name=ld62 lab=timing_gate}
+C {sg13g2_pr/cap_cmim.sym} 260 880 0 0 {name=CTIMING model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+T {timing capacitor, 10 pF, the most the budget allows, so that the timing current stays large against leakage, timing on the bottom plate} 300 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 850 0 1 {name=ld63 lab=VSS}
+C {lab_pin.sym} 260 910 0 1 {name=ld64 lab=timing}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=MSWITCH1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset switch, two in series to cut the leakage, 0.3 um leaks less than 0.15 um and empties 10 pF in under a microsecond} 560 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 850 0 1 {name=ld65 lab=timing}
+C {lab_pin.sym} 500 880 0 0 {name=ld66 lab=reset}
+C {lab_pin.sym} 540 910 0 1 {name=ld67 lab=switch_middle}
+C {lab_pin.sym} 540 880 0 1 {name=ld68 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 880 0 0 {name=MSWITCH2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset switch, see MSWITCH1} 820 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 850 0 1 {name=ld69 lab=switch_middle}
+C {lab_pin.sym} 760 880 0 0 {name=ld70 lab=reset}
+C {lab_pin.sym} 800 910 0 1 {name=ld71 lab=VSS}
+C {lab_pin.sym} 800 880 0 1 {name=ld72 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 880 0 0 {name=MSWITCHKEEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds the switch's middle node at VDD once the delay has tripped. While the timer runs its leakage lifts that node and cuts the switch's leakage about 27 times at ff_hot} 1080 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 850 0 1 {name=ld73 lab=VDD}
+C {lab_pin.sym} 1020 880 0 0 {name=ld74 lab=FAST}
+C {lab_pin.sym} 1060 910 0 1 {name=ld75 lab=switch_middle}
+C {lab_pin.sym} 1060 880 0 1 {name=ld76 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 880 0 0 {name=MHOLD l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds timing at VDD once tripped, weak and long so that timing rises over tens of microseconds, leaks a few pA while off. A stacked hold with a keeper on its middle node failed the operating point} 1340 810 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 850 0 1 {name=ld77 lab=VDD}
+C {lab_pin.sym} 1280 880 0 0 {name=ld78 lab=FAST}
+C {lab_pin.sym} 1320 910 0 1 {name=ld79 lab=timing}
+C {lab_pin.sym} 1320 880 0 1 {name=ld80 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MSCHMITTP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Schmitt trigger on timing, logic size} 40 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1070 0 1 {name=ld81 lab=VDD}
+C {lab_pin.sym} -20 1100 0 0 {name=ld82 lab=timing}
+C {lab_pin.sym} 20 1130 0 1 {name=ld83 lab=schmitt}
+C {lab_pin.sym} 20 1100 0 1 {name=ld84 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=MSCHMITTN2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Schmitt trigger, see MSCHMITTN1} 300 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 1070 0 1 {name=ld85 lab=schmitt}
+C {lab_pin.sym} 240 1100 0 0 {name=ld86 lab=timing}
+C {lab_pin.sym} 280 1130 0 1 {name=ld87 lab=schmitt_middle}
+C {lab_pin.sym} 280 1100 0 1 {name=ld88 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=MSCHMITTN1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Schmitt trigger, four times MSCHMITTF sets the rising threshold near two thirds of VDD. The trigger puts 0.35 um2 of gate on timing, about 20 pA at ff_hot} 560 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 1070 0 1 {name=ld89 lab=schmitt_middle}
+C {lab_pin.sym} 500 1100 0 0 {name=ld90 lab=timing}
+C {lab_pin.sym} 540 1130 0 1 {name=ld91 lab=VSS}
+C {lab_pin.sym} 540 1100 0 1 {name=ld92 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1100 0 0 {name=MSCHMITTF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Schmitt feedback, holds schmitt_middle at VDD until the trip} 820 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1070 0 1 {name=ld93 lab=VDD}
+C {lab_pin.sym} 760 1100 0 0 {name=ld94 lab=done}
+C {lab_pin.sym} 800 1130 0 1 {name=ld95 lab=schmitt_middle}
+C {lab_pin.sym} 800 1100 0 1 {name=ld96 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=MDONEP l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {done inverter, long so that done rises over half a microsecond and the trip spans several time steps. With logic sizes, a fifth of the transients stopped at the trip with timestep too small} 1080 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 1070 0 1 {name=ld97 lab=VDD}
+C {lab_pin.sym} 1020 1100 0 0 {name=ld98 lab=schmitt}
+C {lab_pin.sym} 1060 1130 0 1 {name=ld99 lab=done}
+C {lab_pin.sym} 1060 1100 0 1 {name=ld100 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=MDONEN l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {done inverter, long as MDONEP, done falls within a microsecond of a reset} 1340 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 1070 0 1 {name=ld101 lab=done}
+C {lab_pin.sym} 1280 1100 0 0 {name=ld102 lab=schmitt}
+C {lab_pin.sym} 1320 1130 0 1 {name=ld103 lab=VSS}
+C {lab_pin.sym} 1320 1100 0 1 {name=ld104 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MFASTP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {FAST is NAND of run and done, PMOS as the former FAST driver, minimum length} 40 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1290 0 1 {name=ld105 lab=VDD}
+C {lab_pin.sym} -20 1320 0 0 {name=ld106 lab=run}
+C {lab_pin.sym} 20 1350 0 1 {name=ld107 lab=FAST}
+C {lab_pin.sym} 20 1320 0 1 {name=ld108 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1320 0 0 {name=MFASTP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {FAST NAND, see MFASTP1} 300 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 1290 0 1 {name=ld109 lab=VDD}
+C {lab_pin.sym} 240 1320 0 0 {name=ld110 lab=done}
+C {lab_pin.sym} 280 1350 0 1 {name=ld111 lab=FAST}
+C {lab_pin.sym} 280 1320 0 1 {name=ld112 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=MFASTN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {FAST NAND, two in series as strong as the former 0.5 um driver} 560 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 1290 0 1 {name=ld113 lab=FAST}
+C {lab_pin.sym} 500 1320 0 0 {name=ld114 lab=done}
+C {lab_pin.sym} 540 1350 0 1 {name=ld115 lab=fast_middle}
+C {lab_pin.sym} 540 1320 0 1 {name=ld116 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1320 0 0 {name=MFASTN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {FAST NAND, run at the bottom so that fast_middle sits at VSS while the timer runs} 820 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1290 0 1 {name=ld117 lab=fast_middle}
+C {lab_pin.sym} 760 1320 0 0 {name=ld118 lab=run}
+C {lab_pin.sym} 800 1350 0 1 {name=ld119 lab=VSS}
+C {lab_pin.sym} 800 1320 0 1 {name=ld120 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1320 0 0 {name=MFASTKEEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds the NAND's middle node at VDD while run is low, where both NAND NMOS are off} 1080 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 1290 0 1 {name=ld121 lab=VDD}
+C {lab_pin.sym} 1020 1320 0 0 {name=ld122 lab=run}
+C {lab_pin.sym} 1060 1350 0 1 {name=ld123 lab=fast_middle}
+C {lab_pin.sym} 1060 1320 0 1 {name=ld124 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 0 1540 0 0 {name=CSCHMITT model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
+T {50 fF, slows the Schmitt trigger's output edge, see MDONEP} 40 1470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1510 0 1 {name=ld125 lab=VSS}
+C {lab_pin.sym} 0 1570 0 1 {name=ld126 lab=schmitt}
+C {sg13g2_pr/cap_cmim.sym} 260 1540 0 0 {name=CDONE model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
+T {200 fF, with MDONEP sets the rise time of done} 300 1470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 1510 0 1 {name=ld127 lab=VSS}
+C {lab_pin.sym} 260 1570 0 1 {name=ld128 lab=done}
