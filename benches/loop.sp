@@ -26,7 +26,7 @@ xcg vdd 0 in vcg vrd vbn d dl dlr cgstage
 xota vdd 0 dl inn ao vbn stage1 ota
 xcap vdd 0 ao fb capfb
 xpseudo vdd 0 vbp ao fb dlr fast on off pseudores
-xsettle vdd 0 settle pd fast bypass on off stage1 settle
+xsettle vdd 0 settle pd fast bypass on off stage1 vbp settle
 xbuf vdd 0 ao out vbn off buffer
 
 * Servo loop break, REPLICA to SENSE

@@ -10,15 +10,14 @@ cload out 0 2p
 xdiode in 0 photodiode
 iph in 0 dc 0
 
-* The run powers up with SETTLE held 2 ms, enters power-down from operation
+* The run powers up with SETTLE held 10 ms, enters power-down from operation
 * at 80 ms and wakes at 100 ms. SETTLE rises again 10 us before PD falls and
-* is held 5 ms after it, then falls at 105.01 ms. With 2 ms, as at power-up,
-* the OTA was still leaving its rail and the servo still moving when SETTLE
-* fell. Both pins go through 1 kOhm with 10 ns edges.
+* is held 10 ms after it, as at power-up, then falls at 110.01 ms. Both pins
+* go through 1 kOhm with 10 ns edges.
 vpd pd_drive 0 dc 0 pwl(0 0 80m 0 80.00001m {vdd} 100m {vdd} 100.00001m 0)
 rpd pd_drive pd 1k
-vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0
-+ 99.99m 0 99.99001m {vdd} 105.01m {vdd} 105.01001m 0)
+vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 10.01m {vdd} 10.01001m 0
++ 99.99m 0 99.99001m {vdd} 110.01m {vdd} 110.01001m 0)
 rsettle settle_drive settle 1k
 
 * Allow 500 iterations for the operating point and for each step of source
@@ -32,7 +31,7 @@ rsettle settle_drive settle 1k
 * ss_cold can miss the OTA's turn-on near 0.49 V and fall back to a transient.
 let vsupply = @vdd[dc]
 set supply = $&vsupply
-dc vdd 0 $&vsupply 5m
+dc vdd 0 $&vsupply 10m
 let last = length(v(out)) - 1
 let out_final = v(out)[last]
 let fb_dl_mv = (v(xdut.fb)[last] - v(xdut.dl)[last]) * 1e3
@@ -43,7 +42,7 @@ if abs(fb_dl_mv) > 50
   echo "power_down: the operating point failed, FB is $&fb_dl_mv mV from DL"
   quit 1
 end
-echo "$&out_final 105.01e-3" > power_down_finals.txt
+echo "$&out_final 110.01e-3" > power_down_finals.txt
 
 * Power up from 0 V, so the transient needs no operating point of its own,
 * which would fall back to a transient one at ss_cold with the tighter

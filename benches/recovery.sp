@@ -7,8 +7,8 @@
 xdut vdd 0 in out settle pd distia
 
 * SETTLE through 1 kOhm. The power-up follows VDD up and holds it for T_SETTLE =
-* 2 ms after VDD is in range, then drops it in 10 ns. The light step runs with SETTLE low.
-vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0)
+* 10 ms after VDD is in range, then drops it in 10 ns. The light step runs with SETTLE low.
+vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 10.01m {vdd} 10.01001m 0)
 rsettle settle_drive settle 1k
 cload out 0 2p
 
@@ -32,7 +32,7 @@ iph in 0 dc 0 pulse(0 0 1 2u 2u 1 2)
 * near 0.49 V and fall back to a transient one.
 let vsupply = @vdd[dc]
 set supply = $&vsupply
-dc vdd 0 $&vsupply 5m iph 0 10n 10n
+dc vdd 0 $&vsupply 10m iph 0 10n 10n
 let points = length(v(out)) / 2
 let dark = points - 1
 let light = 2 * points - 1

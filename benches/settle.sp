@@ -9,9 +9,11 @@ cload out 0 2p
 xdiode in 0 photodiode
 iph in 0 dc 0
 
-* SETTLE through 1 kOhm. It follows VDD up and is held high for T_SETTLE = 2 ms
-* after VDD is in range (10 us), then falls in 10 ns at 2.01 ms.
-vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0)
+* SETTLE through 1 kOhm. It follows VDD up and is held high for T_SETTLE = 10 ms
+* after VDD is in range (10 us), then falls in 10 ns at 10.01 ms. With 2 ms,
+* SINKG was still 14 mV from its level at ss_cold and OUT under light took
+* 68 ms to settle.
+vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 10.01m {vdd} 10.01001m 0)
 rsettle settle_drive settle 1k
 
 * PD held low through 1 kOhm with 10 ns edges
@@ -29,7 +31,7 @@ rpd pd_drive pd 1k
 * ss_cold can miss the OTA's turn-on near 0.49 V and fall back to a transient.
 let vsupply = @vdd[dc]
 set supply = $&vsupply
-dc vdd 0 $&vsupply 5m
+dc vdd 0 $&vsupply 10m
 let last = length(v(out)) - 1
 let out_final = v(out)[last]
 let fb_dl_mv = (v(xdut.fb)[last] - v(xdut.dl)[last]) * 1e3
@@ -40,14 +42,29 @@ if abs(fb_dl_mv) > 50
   echo "settle: the operating point failed, FB is $&fb_dl_mv mV from DL"
   quit 1
 end
-echo "$&out_final 2.01e-3" > settle_finals.txt
+echo "$&out_final 10.01e-3" > settle_finals.txt
+
+* Check that the delay's timing node sits at VDD with SETTLE low
+let timing_v = v(xdut.xsettle.timing)[last]
+print timing_v
 
 * Power up from 0 V with SETTLE held. A 10 us step limit avoids the timestep
 * failures of rail to rail transients at ss_cold, and 100 ms bounds the run.
 option abstol=1e-14 chgtol=1e-16
+save v(out) v(xdut.fast) @n.xdut.xsettle.xmtiming8.nsg13_lv_pmos[ids]
++ @n.xdut.xsettle.xmswitch1.nsg13_lv_nmos[ids]
 tran 0.1u 100m 0 10u uic
 wrdata settle_out.txt v(out)
 wrdata settle_fast.txt v(xdut.fast)
+
+* Average the timing current and the reset switch's leakage over the first
+* 3.5 ms of the delay, which lasts at least 4 ms at every corner
+meas tran timing_average avg @n.xdut.xsettle.xmtiming8.nsg13_lv_pmos[ids] from=10.1m to=13.6m
+meas tran leak_average avg @n.xdut.xsettle.xmswitch1.nsg13_lv_nmos[ids] from=10.1m to=13.6m
+let timing_na = abs(timing_average) * 1e9
+let reset_leak_na = abs(leak_average) * 1e9
+let timing_over_leak = timing_na / reset_leak_na
+print timing_na reset_leak_na timing_over_leak
 echo "$supply" > settle_supply.txt
 .endc
 .end

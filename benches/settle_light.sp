@@ -10,9 +10,11 @@ cload out 0 2p
 xdiode in 0 photodiode
 iph in 0 dc 10n
 
-* SETTLE through 1 kOhm. It follows VDD up and is held high for T_SETTLE = 2 ms
-* after VDD is in range (10 us), then falls in 10 ns at 2.01 ms.
-vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 2.01m {vdd} 2.01001m 0)
+* SETTLE through 1 kOhm. It follows VDD up and is held high for T_SETTLE = 10 ms
+* after VDD is in range (10 us), then falls in 10 ns at 10.01 ms. With 2 ms,
+* SINKG was still 14 mV from its level at ss_cold and OUT under light took
+* 68 ms to settle.
+vsettle settle_drive 0 dc 0 pwl(0 0 10u {vdd} 10.01m {vdd} 10.01001m 0)
 rsettle settle_drive settle 1k
 
 * PD held low through 1 kOhm with 10 ns edges
@@ -28,7 +30,7 @@ rpd pd_drive pd 1k
 * ss_cold can miss the OTA's turn-on near 0.49 V and fall back to a transient.
 let vsupply = @vdd[dc]
 set supply = $&vsupply
-dc vdd 0 $&vsupply 5m
+dc vdd 0 $&vsupply 10m
 let last = length(v(out)) - 1
 let out_final = v(out)[last]
 let fb_dl_mv = (v(xdut.fb)[last] - v(xdut.dl)[last]) * 1e3
@@ -39,7 +41,7 @@ if abs(fb_dl_mv) > 50
   echo "settle_light: the operating point failed, FB is $&fb_dl_mv mV from DL"
   quit 1
 end
-echo "$&out_final 2.01e-3" > settle_finals.txt
+echo "$&out_final 10.01e-3" > settle_finals.txt
 
 * Power up from 0 V with SETTLE held, as the dark settle bench
 option abstol=1e-14 chgtol=1e-16

@@ -31,7 +31,7 @@ xdiode in 0 photodiode
 * ss_cold can miss the OTA's turn-on near 0.49 V and fall back to a transient.
 let vsupply = @vdd[dc]
 set supply = $&vsupply
-dc vdd 0 $&vsupply 5m
+dc vdd 0 $&vsupply 10m
 let last = length(v(xdut.xbias.degen)) - 1
 let degen_op = v(xdut.xbias.degen)[last]
 print degen_op

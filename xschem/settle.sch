@@ -182,13 +182,13 @@ C {lab_pin.sym} 800 880 0 1 {name=ld72 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 880 0 0 {name=MSWITCHKEEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {holds the switch's middle node at VDD once the delay has tripped. While the timer runs its leakage lifts that node and cuts the switch's leakage about 27 times at ff_hot} 1080 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 850 0 1 {name=ld73 lab=VDD}
-C {lab_pin.sym} 1020 880 0 0 {name=ld74 lab=FAST}
+C {lab_pin.sym} 1020 880 0 0 {name=ld74 lab=fast_int}
 C {lab_pin.sym} 1060 910 0 1 {name=ld75 lab=switch_middle}
 C {lab_pin.sym} 1060 880 0 1 {name=ld76 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 880 0 0 {name=MHOLD l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {holds timing at VDD once tripped, weak and long so that timing rises over tens of microseconds, leaks a few pA while off. A stacked hold with a keeper on its middle node failed the operating point} 1340 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 850 0 1 {name=ld77 lab=VDD}
-C {lab_pin.sym} 1280 880 0 0 {name=ld78 lab=FAST}
+C {lab_pin.sym} 1280 880 0 0 {name=ld78 lab=fast_int}
 C {lab_pin.sym} 1320 910 0 1 {name=ld79 lab=timing}
 C {lab_pin.sym} 1320 880 0 1 {name=ld80 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MSCHMITTP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -221,27 +221,27 @@ C {lab_pin.sym} 1060 1070 0 1 {name=ld97 lab=VDD}
 C {lab_pin.sym} 1020 1100 0 0 {name=ld98 lab=schmitt}
 C {lab_pin.sym} 1060 1130 0 1 {name=ld99 lab=done}
 C {lab_pin.sym} 1060 1100 0 1 {name=ld100 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=MDONEN l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {done inverter, long as MDONEP, done falls within a microsecond of a reset} 1340 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=MDONEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {done inverter, minimum length, because a 10 um gate held at VDD during SETTLE and power-down drew 15 nA of gate current at ff_hot. Only the rise of done needs to be slow} 1340 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 1070 0 1 {name=ld101 lab=done}
 C {lab_pin.sym} 1280 1100 0 0 {name=ld102 lab=schmitt}
 C {lab_pin.sym} 1320 1130 0 1 {name=ld103 lab=VSS}
 C {lab_pin.sym} 1320 1100 0 1 {name=ld104 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MFASTP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {FAST is NAND of run and done, PMOS as the former FAST driver, minimum length} 40 1250 0 0 0.2 0.2 {}
+T {fast_int is NAND of run and done, minimum length, it drives the hold and the keeper and, through a NOR with PD, FAST} 40 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1290 0 1 {name=ld105 lab=VDD}
 C {lab_pin.sym} -20 1320 0 0 {name=ld106 lab=run}
-C {lab_pin.sym} 20 1350 0 1 {name=ld107 lab=FAST}
+C {lab_pin.sym} 20 1350 0 1 {name=ld107 lab=fast_int}
 C {lab_pin.sym} 20 1320 0 1 {name=ld108 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1320 0 0 {name=MFASTP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {FAST NAND, see MFASTP1} 300 1250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 1290 0 1 {name=ld109 lab=VDD}
 C {lab_pin.sym} 240 1320 0 0 {name=ld110 lab=done}
-C {lab_pin.sym} 280 1350 0 1 {name=ld111 lab=FAST}
+C {lab_pin.sym} 280 1350 0 1 {name=ld111 lab=fast_int}
 C {lab_pin.sym} 280 1320 0 1 {name=ld112 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=MFASTN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {FAST NAND, two in series as strong as the former 0.5 um driver} 560 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 540 1290 0 1 {name=ld113 lab=FAST}
+C {lab_pin.sym} 540 1290 0 1 {name=ld113 lab=fast_int}
 C {lab_pin.sym} 500 1320 0 0 {name=ld114 lab=done}
 C {lab_pin.sym} 540 1350 0 1 {name=ld115 lab=fast_middle}
 C {lab_pin.sym} 540 1320 0 1 {name=ld116 lab=VSS}
@@ -265,3 +265,39 @@ C {sg13g2_pr/cap_cmim.sym} 260 1540 0 0 {name=CDONE model=cap_cmim w=11.55e-6 l=
 T {200 fF, with MDONEP sets the rise time of done} 300 1470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 1510 0 1 {name=ld127 lab=VSS}
 C {lab_pin.sym} 260 1570 0 1 {name=ld128 lab=done}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=MFASTPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {FAST is NOR of fast_bar and PD. This PMOS cuts its pull-up in power-down, 2 um so the two in series pull up as the former 1 um driver. FAST high in power-down let the stack's last boost sink leak 74 nA at ff_hot} 40 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1730 0 1 {name=ld129 lab=VDD}
+C {lab_pin.sym} -20 1760 0 0 {name=ld130 lab=PD}
+C {lab_pin.sym} 20 1790 0 1 {name=ld131 lab=fast_top}
+C {lab_pin.sym} 20 1760 0 1 {name=ld132 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1760 0 0 {name=MFASTPDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {FAST NOR, pulls FAST low in power-down, as the former 0.5 um driver} 300 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 1730 0 1 {name=ld133 lab=FAST}
+C {lab_pin.sym} 240 1760 0 0 {name=ld134 lab=PD}
+C {lab_pin.sym} 280 1790 0 1 {name=ld135 lab=VSS}
+C {lab_pin.sym} 280 1760 0 1 {name=ld136 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=MFASTNORP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {FAST NOR, see MFASTPD. fast_top sits at VDD in operation and at VSS through this device in power-down} 560 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 1730 0 1 {name=ld137 lab=fast_top}
+C {lab_pin.sym} 500 1760 0 0 {name=ld138 lab=fast_bar}
+C {lab_pin.sym} 540 1790 0 1 {name=ld139 lab=FAST}
+C {lab_pin.sym} 540 1760 0 1 {name=ld140 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1760 0 0 {name=MFASTNORN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {FAST NOR, as the former 0.5 um driver} 820 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1730 0 1 {name=ld141 lab=FAST}
+C {lab_pin.sym} 760 1760 0 0 {name=ld142 lab=fast_bar}
+C {lab_pin.sym} 800 1790 0 1 {name=ld143 lab=VSS}
+C {lab_pin.sym} 800 1760 0 1 {name=ld144 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1760 0 0 {name=MFASTINVP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast_bar inverter, logic size} 1080 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 1730 0 1 {name=ld145 lab=VDD}
+C {lab_pin.sym} 1020 1760 0 0 {name=ld146 lab=fast_int}
+C {lab_pin.sym} 1060 1790 0 1 {name=ld147 lab=fast_bar}
+C {lab_pin.sym} 1060 1760 0 1 {name=ld148 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1760 0 0 {name=MFASTINVN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast_bar inverter} 1340 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 1730 0 1 {name=ld149 lab=fast_bar}
+C {lab_pin.sym} 1280 1760 0 0 {name=ld150 lab=fast_int}
+C {lab_pin.sym} 1320 1790 0 1 {name=ld151 lab=VSS}
+C {lab_pin.sym} 1320 1760 0 1 {name=ld152 lab=VSS}
