@@ -28,6 +28,10 @@ iph in 0 dc 0 ac 1
 * mismatch sample on the transient fallback.
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
 * Check the operating point in the dark
 op
 let fb_dl_mv = (v(xdut.fb) - v(xdut.dl)) * 1e3
@@ -64,5 +68,26 @@ ac dec 20 100 10k
 let vdd_gain = vecmax(mag(v(out)))
 let vdd_gain_1k = mag(v(out)[20])
 print vdd_gain vdd_gain_1k
+
+else
+
+* Sweep the supply up from 0 V, each point from the last, write every node's
+* voltage at the top, and load this deck again with them as nodesets. A cold
+* operating point at ss_cold fell back to a transient one with every stepping
+* method once the release delay was in the circuit.
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
+end
 .endc
 .end

@@ -27,6 +27,10 @@ xdiode in 0 photodiode
 * mismatch sample on the transient fallback.
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
 * Average the supply current and OUT over the second millisecond
 tran 2u 2m
 meas tran idd avg i(vdd) from=1m to=2m
@@ -34,5 +38,24 @@ meas tran vout avg v(out) from=1m to=2m
 let idd_ua = -idd * 1e6
 let vout_q_mv = vout * 1e3
 print idd_ua vout_q_mv
+
+else
+
+* Sweep the supply up from 0 V and load this deck again with every node's
+* voltage there as a nodeset, as the ac bench does
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
+end
 .endc
 .end

@@ -62,15 +62,38 @@ cw_stage1 stage1 0 3f
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
 * Allow 500 iterations for the first operating point and for each step of
-* gmin and source stepping. Unlike the other benches of the whole circuit,
-* this one keeps gmin stepping ahead of source stepping, because source
-* stepping alone fell back to a transient operating point at ss_cold in a
-* mismatch sample where gmin stepping first converged.
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
+* source stepping, and skip gmin stepping. Gmin stepping failed at ss_cold
+* where source stepping converges, took most of the CPU time, and left one
+* mismatch sample on the transient fallback.
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
-* Read the DC current into the OTA's FB input
+if $?settle_high
+
+* Hold SETTLE high, from nodesets taken with SETTLE high, and break the OTA
+* loop again. Nodesets taken with SETTLE low sent this operating point to NaN.
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
 let vsupply = @vdd[dc]
-set supply = $&vsupply
+alter @vsettle[dc] = $&vsupply
+alter @vsettle[pulse] = [ $&vsupply $&vsupply 0 10n 10n 1 2 ]
+ac dec 40 0.1 100meg
+let loop_ota_settle = -v(fb) / v(inn)
+wrdata loop_ota_settle.txt loop_ota_settle
+
+* Check that FAST is high with SETTLE high
+reset
+alter @vsettle[dc] = $&vsupply
+alter @vsettle[pulse] = [ $&vsupply $&vsupply 0 10n 10n 1 2 ]
+op
+let fast_v = v(fast)
+print fast_v
+
+else
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
+* Read the DC current into the OTA's FB input
 op
 let fb_leak_pa = abs(i(vleak)) * 1e12
 let ao_fb_mv = (v(ao) - v(fb)) * 1e3
@@ -92,20 +115,42 @@ ac dec 40 1e-4 100meg
 let loop_servo = -v(replica) / v(sense)
 wrdata loop_servo.txt loop_servo
 
-* Hold SETTLE high and break the OTA loop again
+* Sweep the supply again with SETTLE high and load this deck a third time
 reset
-alter @vsettle[dc] = $supply
-alter @vsettle[pulse] = [ $supply $supply 0 10n 10n 1 2 ]
-ac dec 40 0.1 100meg
-let loop_ota_settle = -v(fb) / v(inn)
-wrdata loop_ota_settle.txt loop_ota_settle
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set settle_high
+let vsupply = @vdd[dc]
+alter @vsettle[dc] = $&vsupply
+alter @vsettle[pulse] = [ $&vsupply $&vsupply 0 10n 10n 1 2 ]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
 
-* Check that FAST is high with SETTLE high
-reset
-alter @vsettle[dc] = $supply
-alter @vsettle[pulse] = [ $supply $supply 0 10n 10n 1 2 ]
-op
-let fast_v = v(fast)
-print fast_v
+else
+
+* Sweep the supply up from 0 V and load this deck again with every node's
+* voltage there as a nodeset, as the ac bench does
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
+end
+end
 .endc
 .end

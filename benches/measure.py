@@ -298,6 +298,27 @@ def last_fall(time, signal, level, start):
 
 # Simulator log
 
+WARM_START_SWEEP = "warm start: sweep"
+WARM_START_MARK = "warm start: second pass"
+
+
+def without_warm_start_sweeps(text):
+    """An ngspice log without the supply sweeps of a warm-started deck.
+
+    A sweep only seeds the nodesets, and the operating points that start from
+    them are judged, so its own fallbacks and errors are left out.
+    """
+    kept, sweeping = [], False
+    for line in text.splitlines():
+        if line.strip() == WARM_START_SWEEP:
+            sweeping = True
+        elif line.strip() == WARM_START_MARK:
+            sweeping = False
+        elif not sweeping:
+            kept.append(line)
+    return "\n".join(kept)
+
+
 def operating_points_converged(path):
     """Check an ngspice log for an operating point that fell back to the transient one.
 
@@ -310,6 +331,8 @@ def operating_points_converged(path):
     text = path.read_text(errors="replace")
     if "Circuit:" not in text:
         raise MeasureError(f"{path}: not an ngspice log")
+
+    text = without_warm_start_sweeps(text)
     if "Transient op started" in text:
         raise MeasureError(f"{path}: an operating point fell back to a transient one")
     return text.count("Starting source stepping")

@@ -29,6 +29,10 @@ iph in 0 dc 0 ac 1
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 
 .control
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
 * Check the operating point
 op
 let fb_dl_mv = (v(xdut.fb) - v(xdut.dl)) * 1e3
@@ -51,5 +55,24 @@ noise v(out) iph lin 1 1k 1k 1
 write noise_1k.raw all
 noise v(out) iph lin 1 5k 5k 1
 write noise_5k.raw all
+
+else
+
+* Sweep the supply up from 0 V and load this deck again with every node's
+* voltage there as a nodeset, as the ac bench does
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
+end
 .endc
 .end

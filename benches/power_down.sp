@@ -26,15 +26,16 @@ rsettle settle_drive settle 1k
 * converge with it.
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
-* Find the operating point by sweeping the supply up from 0 V, each point
-* from the last, and read it at the last point. A plain operating point at
-* ss_cold can miss the OTA's turn-on near 0.49 V and fall back to a transient.
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
+* Read the final level from the operating point
 let vsupply = @vdd[dc]
 set supply = $&vsupply
-dc vdd 0 $&vsupply 10m
-let last = length(v(out)) - 1
-let out_final = v(out)[last]
-let fb_dl_mv = (v(xdut.fb)[last] - v(xdut.dl)[last]) * 1e3
+op
+let out_final = v(out)
+let fb_dl_mv = (v(xdut.fb) - v(xdut.dl)) * 1e3
 print fb_dl_mv
 
 * Refuse an operating point with FB away from DL
@@ -61,5 +62,24 @@ print pd_supply_na pd_out_mv
 * Show that the bias core started again after the wake-up
 meas tran wake_vbn find v(xdut.vbn) at=209m
 wrdata power_down_out.txt v(out)
+
+else
+
+* Sweep the supply up from 0 V and load this deck again with every node's
+* voltage there as a nodeset, as the ac bench does
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
+end
 .endc
 .end

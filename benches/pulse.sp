@@ -28,6 +28,10 @@ iph in 0 dc 10n pwl(0 10n 200u 10n 202u 10.5n 400u 10.5n 402u 11n 600u 11n)
 * mismatch sample on the transient fallback.
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
 * Settle each step and take the difference over 0.5 nA
 tran 0.5u 600u
 meas tran v_base avg v(out) from=150u to=200u
@@ -36,5 +40,24 @@ meas tran v_full avg v(out) from=550u to=600u
 let zt_mohm = (v_half - v_full) / 0.5e-9 / 1e6
 let zt_first_mohm = (v_base - v_half) / 0.5e-9 / 1e6
 print zt_mohm zt_first_mohm
+
+else
+
+* Sweep the supply up from 0 V and load this deck again with every node's
+* voltage there as a nodeset, as the ac bench does
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
+end
 .endc
 .end

@@ -30,6 +30,10 @@ cw_dl dl 0 5f
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 
 .control
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
 * Take Rd's DC resistance and its drop in the dark
 op
 let rd_current = i(vsink) + 100e-12
@@ -75,5 +79,24 @@ op
 let m1_vds_light_mv = (v(d) - v(in)) * 1e3
 let rd_drop_light_mv = (v(vdd) - v(d)) * 1e3
 print m1_vds_light_mv rd_drop_light_mv
+
+else
+
+* Sweep the supply up from 0 V and load this deck again with every node's
+* voltage there as a nodeset, as the ac bench does
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
+end
 .endc
 .end

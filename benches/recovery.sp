@@ -26,31 +26,34 @@ iph in 0 dc 0 pulse(0 0 1 2u 2u 1 2)
 * which do not converge with it.
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
-* Read the settled output in the dark and with 10 nA of light. Find each
-* operating point by sweeping the supply up from 0 V, each point from the
-* last, because a plain operating point at ss_cold can miss the OTA's turn-on
-* near 0.49 V and fall back to a transient one.
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
+* Read the settled output in the dark, and refuse an operating point with
+* FB away from DL
 let vsupply = @vdd[dc]
 set supply = $&vsupply
-dc vdd 0 $&vsupply 10m iph 0 10n 10n
-let points = length(v(out)) / 2
-let dark = points - 1
-let light = 2 * points - 1
-let out_dark = v(out)[dark]
-let out_light = v(out)[light]
-let error_dark = abs(v(xdut.fb)[dark] - v(xdut.dl)[dark])
-let error_light = abs(v(xdut.fb)[light] - v(xdut.dl)[light])
-
-* Refuse an operating point with FB away from DL
+op
+let out_dark = v(out)
+let error_dark = abs(v(xdut.fb) - v(xdut.dl))
+set out_dark = $&out_dark
 if error_dark > 0.05
   echo "recovery: the operating point in the dark failed, FB is $&error_dark V from DL"
   quit 1
 end
+
+* Read it with 10 nA of light
+alter @iph[dc] = 10e-9
+op
+let out_light = v(out)
+let error_light = abs(v(xdut.fb) - v(xdut.dl))
+alter @iph[dc] = 0
 if error_light > 0.05
   echo "recovery: the operating point with light failed, FB is $&error_light V from DL"
   quit 1
 end
-echo "$&out_dark $&out_light" > finals.txt
+echo "$out_dark $&out_light" > finals.txt
 echo "$supply" > supply.txt
 
 * Power up from 0 V with SETTLE held. The slowest pole, the pseudo-resistor
@@ -73,5 +76,24 @@ alter @vsettle[pwl] = [ 0 0 1 0 ]
 option abstol=1e-12
 tran 10u 200m 0 10u
 wrdata recovery_light.txt v(out)
+
+else
+
+* Sweep the supply up from 0 V and load this deck again with every node's
+* voltage there as a nodeset, as the ac bench does
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
+end
 .endc
 .end

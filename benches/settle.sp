@@ -26,15 +26,16 @@ rpd pd_drive pd 1k
 * converge with it.
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
-* Find the operating point by sweeping the supply up from 0 V, each point
-* from the last, and read it at the last point. A plain operating point at
-* ss_cold can miss the OTA's turn-on near 0.49 V and fall back to a transient.
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
+* Read the final level from the operating point
 let vsupply = @vdd[dc]
 set supply = $&vsupply
-dc vdd 0 $&vsupply 10m
-let last = length(v(out)) - 1
-let out_final = v(out)[last]
-let fb_dl_mv = (v(xdut.fb)[last] - v(xdut.dl)[last]) * 1e3
+op
+let out_final = v(out)
+let fb_dl_mv = (v(xdut.fb) - v(xdut.dl)) * 1e3
 print fb_dl_mv
 
 * Refuse an operating point with FB away from DL
@@ -45,7 +46,7 @@ end
 echo "$&out_final 10.01e-3" > settle_finals.txt
 
 * Check that the delay's timing node sits at VDD with SETTLE low
-let timing_v = v(xdut.xsettle.timing)[last]
+let timing_v = v(xdut.xsettle.timing)
 print timing_v
 
 * Power up from 0 V with SETTLE held. A 10 us step limit avoids the timestep
@@ -66,5 +67,24 @@ let reset_leak_na = abs(leak_average) * 1e9
 let timing_over_leak = timing_na / reset_leak_na
 print timing_na reset_leak_na timing_over_leak
 echo "$supply" > settle_supply.txt
+
+else
+
+* Sweep the supply up from 0 V and load this deck again with every node's
+* voltage there as a nodeset, as the ac bench does
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
+end
 .endc
 .end

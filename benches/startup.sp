@@ -26,14 +26,13 @@ xdiode in 0 photodiode
 * mismatch sample on the transient fallback.
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
-* Take the running core's level from the operating point. Find it by sweeping the supply up from 0 V, each point
-* from the last, and read it at the last point. A plain operating point at
-* ss_cold can miss the OTA's turn-on near 0.49 V and fall back to a transient.
-let vsupply = @vdd[dc]
-set supply = $&vsupply
-dc vdd 0 $&vsupply 10m
-let last = length(v(xdut.xbias.degen)) - 1
-let degen_op = v(xdut.xbias.degen)[last]
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
+* Take the running core's level from the operating point
+op
+let degen_op = v(xdut.xbias.degen)
 print degen_op
 set degen_op = $&degen_op
 
@@ -81,5 +80,24 @@ if abs(degen_end / $degen_op - 1) > 0.1
 end
 let bias_us = settle * 1e6
 print bias_us degen_end
+
+else
+
+* Sweep the supply up from 0 V and load this deck again with every node's
+* voltage there as a nodeset, as the ac bench does
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
+end
 .endc
 .end

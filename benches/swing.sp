@@ -23,12 +23,15 @@ iph in 0 dc 1e-9 ac 1 sin(1e-9 1e-9 1e3)
 * Lower gmin, because the default 1 pS is comparable with the pseudo-resistor's
 * conductance at ss and 0 C and the operating point then fails.
 * Allow 500 iterations for the first operating point and for each step of
-* gmin and source stepping. Unlike the other benches of the whole circuit,
-* this one keeps gmin stepping ahead of source stepping, because source
-* stepping alone fell back to a transient operating point at ss_cold in a
-* mismatch sample where gmin stepping first converged.
-.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500
+* source stepping, and skip gmin stepping. Gmin stepping failed at ss_cold
+* where source stepping converges, took most of the CPU time, and left one
+* mismatch sample on the transient fallback.
+.options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
 * Size the sine for 320 mV peak-to-peak at OUT from the 1 kHz gain
 ac lin 1 1e3 1e3
 let amplitude = 0.16 / mag(v(out))
@@ -39,16 +42,36 @@ alter @iph[sin] = [ $&amplitude $&amplitude 1e3 ]
 * Read AO's level at the operating point
 op
 let ao_op = v(xdut.ao)
+set ao_op = $&ao_op
 
 * Let the pseudo-resistor's loop settle under the sine for four of its
 * slowest time constants, then keep OUT for the last five periods. A 10 us
 * step keeps 100 points a period, which the THD needs.
 tran 10u 86m 0 10u
 meas tran ao_mean avg v(xdut.ao) from=81m to=86m
-let ao_shift_mv = (ao_mean - op1.ao_op) * 1e3
+let ao_shift_mv = (ao_mean - $ao_op) * 1e3
 print ao_shift_mv
 
 linearize v(out)
 wrdata swing.txt v(out)
+
+else
+
+* Sweep the supply up from 0 V and load this deck again with every node's
+* voltage there as a nodeset, as the ac bench does
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @i.xdiode.idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py
+source warm.sp
+end
 .endc
 .end

@@ -295,6 +295,12 @@ release SINKG returns over about 40 ms, I_B moves by about 2 %, and D by
 slewed its 30 pF too slowly for a 2 ms SETTLE at ss_cold (7.6 nA), so SETTLE
 adds about 1 µA, the core current, to the tail.
 
+Rd's replica sink MRS now takes its gate from SINKG, so the servo follows
+SINKG's return and D stays still in the dark, and the bypass ends with
+SETTLE while the fast mode lasts a delay of 4 to 8 ms longer, so that D's
+last moves reach AO at a gain near 1 (see "Settling under light needs a
+longer SETTLE").
+
 The operating point at ss_cold converges by chance
 -------------------------------------------------
 
@@ -390,6 +396,14 @@ the wake to 27.9 ms at tt (signoff run, core extracted). At ss_cold the wake
 stays near 98 ms, for the same reason as settle_ms
 (doc/attempts/wake_ms-*.txt).
 
+With the two-phase release the fast mode lasts the delay longer than SETTLE,
+and the wake no longer needs the longer hold. Scratch copies of the
+power-down bench (core extracted) read 21.6 ms at tt and 7.7 ms at ss_cold
+with SETTLE held 2 ms after PD falls, 24.7 and 7.7 ms with 5 ms, and 24.7 and
+7.7 ms with 10 ms. The datasheet asks for 10 ms at wake-up, as at power-up,
+so that one hold serves both and the wake under light gets the margin that
+the power-up under light needs. The wake under light is not run.
+
 The second gain range is bound by THD and by the ratio
 -----------------------------------------------------
 
@@ -470,6 +484,93 @@ point converges, and the figure is 167 ms. A scratch copy (schematic) read
 the same light_ms with either abstol at tt and ss_cold. The first
 power-down bench had the same fault in its only transient. It now powers up
 from 0 V with uic, as the settle bench does.
+
+Operating points by source stepping
+-----------------------------------
+
+Every whole-circuit operating point fails its first Newton iteration, and the
+benches then stepped gmin and, where that failed too, the sources. A copy of
+the ac bench's operating point at ss_cold on the nominal case and the 8
+mismatch samples (core extracted) took 18 to 33 s each that way, and sample 3
+fell back to a transient operating point (FB 368 mV above DL, Zt read
+2.4e-4 MΩ). The ac bench itself did not notice, because it did not check FB.
+Other ways, each on the same 9 cases and on the 18 of tt and ff_hot:
+
+- ``gminsteps=0`` (Newton, then source stepping): all 27 converged, 2 to 5 s
+  each at ss_cold and under 2 s at tt and ff_hot.
+- ``noopiter gminsteps=0`` (straight to source stepping): sample 3 fell back.
+- ``srcsteps=50`` (fixed steps): 8 of 9 fell back at ss_cold.
+- ``rshunt=1e15``: converged with gmin stepping, but fell back in sample 7
+  once gmin stepping was skipped, and it loads every node.
+- Nodesets on about 50 main nodes from a supply sweep: source stepping still
+  ran, and nodesets taken with SETTLE low made the operating point with
+  SETTLE high go to NaN.
+
+The whole ac bench at ss_cold with its 8 samples took 7 min 52 s of CPU with
+gmin stepping first and one fallback, and 2 min 1 s with ``gminsteps=0`` and
+none (``signoff sim``, core extracted). Every whole-circuit bench except the
+loop and swing benches now skips gmin stepping. The loop bench at ss_cold
+fell back in sample 1 with source stepping alone and converged with gmin
+stepping first, and so did the swing bench in sample 1, so those two keep
+gmin stepping.
+
+Where a bench reads only DC levels from its operating point (the finals of
+the settle, power-down and recovery benches, the start-up bench's core
+level), it sweeps VDD up from 0 V in 10 mV steps and reads the last point. A
+plain operating point of the start-up bench at ss_cold fell back with either
+ladder once Rd's replica sink moved to SINKG, and the sweep converged in 3 s.
+The sweep is not sturdy by itself: in 1 mV steps it fell back at 0.29 V in
+the loop bench, and the settle bench under light at ss_cold fell back in 2
+and 5 mV steps and converged in 10 mV steps. The supply sweeps show why a
+plain operating point is hard to reach at ss_cold: AO jumps from 3 mV to
+129 mV between 0.485 and 0.495 V of supply, where the OTA turns on.
+
+None of this makes the operating point sturdy against the next change of
+the circuit, so every bench now refuses a run in which ngspice fell back. The
+post script of every whole-circuit bench reads the run's log and stops on
+'Transient op started', and the ac, noise, settle, power-down and recovery
+benches also stop when FB sits more than 50 mV from DL. With SETTLE high, a
+fallback left FB only 5 mV from DL, so only the log shows it. ``make
+op_mismatch`` runs the ac bench on the 8 samples at ss_cold and prints FB − DL
+and the convergence of each (``doc/long_runs.rst``).
+
+The release delay leaked in power-down
+--------------------------------------
+
+The first cut of the delay held FAST high in power-down, as a reset. The
+power-down current at ff_hot then rose from 70.7 to 164 nA (power-down bench,
+core extracted). An operating point with PD high showed 74 nA through the
+stack's last boost switch and its 10 µm sink, whose gate sits at VSS but whose
+2 µm length leaks, and 15 nA of gate current into the done inverter's 10 µm
+NMOS, held at VDD. FAST is now the NOR of the delay's NAND and PD, so it is
+low in power-down, and the done inverter's pull-down has minimum length. The
+power-down current at ff_hot is 79.5 nA. The hold PMOS and the reset switch's
+keeper still take their gate from the NAND itself, because a FAST gated low
+by PD would have turned both on against the reset switch.
+
+Settling under light needs a longer SETTLE
+------------------------------------------
+
+With Rd's replica sink on SINKG the servo follows the sink's drift, so in
+the dark D stays within 1.5 mV of its level while SINKG returns 14 mV after
+the bypass ends, and settle_ms at ss_cold fell from 75 to 7.7 ms with the
+two-phase release. Under 10 nA of light the cancellation covers only I_B, not
+the light's share of Rd's drop, and D moved 12 mV over the 20 ms after a
+2 ms SETTLE at ss_cold. With the release delay of 7.7 ms the settle bench
+under light then read 67.8 ms at ss_cold (attempt 1). Two ways met the row in
+scratch copies of the signoff sim deck at ss_cold (core extracted):
+
+- a timing stack of 13 devices instead of 8, a 13.6 ms delay: 44.4 ms
+  (attempt 2);
+- SETTLE held 10 ms after VDD is in range instead of 2 ms, the delay
+  unchanged: 44.6 ms (attempt 3).
+
+A longer SETTLE was kept, because a longer delay lengthens the settling at
+every corner and in the dark too, while the hold only moves the release
+later after power-up. The SINKG offset itself was not removed. In the bypass
+SINKG and SINKRG sit 4.6 and 2.3 mV below their levels in operation, because
+both are charged through the femtoamp filter diodes, and the tie switches do
+not change that.
 
 Bench slips met on the way
 --------------------------

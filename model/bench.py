@@ -69,8 +69,9 @@ def parse_figures(text, wanted, deck):
 
 
 def check_log(text, deck):
-    """Refuse a run whose log reports an error or a fallback operating point."""
-    for line in text.splitlines():
+    """Refuse a run whose log reports an error or a fallback operating point, leaving out the
+    supply sweep that seeds a warm-started deck's nodesets."""
+    for line in measure.without_warm_start_sweeps(text).splitlines():
         if any(marker in line for marker in FAILURES):
             raise BenchError(f"deck {deck} failed: {line.strip()}")
 
@@ -111,7 +112,7 @@ def write_spiceinit(folder):
 
 def run_deck(name, folder, header, netlist, levels):
     """Write one deck with the corner's header, the cells and the levels, run it and return its log."""
-    body = (DECKS / f"{name}.sp").read_text()
+    body = (DECKS / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
     params = "".join(f".param {key}={value:.9g}\n" for key, value in levels.items())
     deck = folder / f"model_{name}.sp"
     deck.write_text(f"* model deck {name}\n.include {header}\n.include {netlist}\n"

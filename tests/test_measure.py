@@ -252,6 +252,15 @@ def test_operating_points_refuse_a_fallback_a_missing_log_and_another_file(tmp_p
         measure.operating_points_converged(CASES / "table_good.txt")
 
 
+def test_operating_points_leave_out_the_warm_start_sweep():
+    assert measure.operating_points_converged(CASES / "op_warm_start.log") == 0
+
+
+def test_operating_points_judge_every_pass_after_a_sweep():
+    with pytest.raises(measure.MeasureError, match="fell back"):
+        measure.operating_points_converged(CASES / "op_warm_start_fallback.log")
+
+
 def test_printed_figure_reads_its_own_name_only(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("fb_dl_light_mv = -2.5\nfb_dl_mv = 9.2098883106e+00\n")

@@ -19,6 +19,10 @@ iph in 0 dc 0 ac 1
 * Skip gmin stepping, as the benches of the whole circuit do
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
+if $?warm_start
+echo "warm start: second pass"
+optran 1 0 1 100n 10u 0
+
 * Print the levels the block decks start from
 op
 let ao_v = v(xdut.ao)
@@ -32,5 +36,24 @@ wrdata circuit_ac.txt v(out)
 noise v(out) iph dec 10 5 200k
 setplot noise1
 wrdata circuit_noise.txt inoise_spectrum
+
+else
+
+* Sweep the supply up from 0 V and load this deck again with every node's
+* voltage there as a nodeset, as the benches of the whole circuit do
+echo "warm start: sweep"
+* Take the photodiode's dark current out for the sweep, because below half a
+* volt of supply it drives IN far below VSS, and give up on a point with a
+* 2 ns transient in place of one whose timestep collapses. The second pass
+* loads the deck afresh, with both as written.
+optran 1 0 1 1n 2n 0
+alter @idark[dc] = 0
+set warm_start
+let vsupply = @vdd[dc]
+dc vdd 0 $&vsupply 10m
+wrnodev warm.ic
+shell python3 $ROOT/benches/warm_start.py model_circuit.sp
+source warm.sp
+end
 .endc
 .end
