@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {settle: SETTLE and PD inputs, FAST for the pseudo-resistor, BYPASS for the bias filters, ON and OFF for the power-down switches, and the OTA's STAGE1 pull-up. FAST is high while SETTLE or PD is high and falls about 5 ms after both are low, when a current from VBP has charged 10 pF to a Schmitt trigger's threshold} -400 -500 0 0 0.3 0.3 {}
+T {settle: SETTLE and PD inputs, FAST for the pseudo-resistor, BYPASS for the bias filters, ON and OFF for the power-down switches, and the OTA's STAGE1 pull-up. FAST is high while SETTLE is high and for about 5 ms after SETTLE and PD are both low, the time a current from VBP takes to charge 10 pF to a Schmitt trigger's threshold, and low in power-down} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=SETTLE}
@@ -111,58 +111,12 @@ C {lab_pin.sym} 1580 410 0 1 {name=ld25 lab=reset}
 C {lab_pin.sym} 1540 440 0 0 {name=ld26 lab=run}
 C {lab_pin.sym} 1580 470 0 1 {name=ld27 lab=VSS}
 C {lab_pin.sym} 1580 440 0 1 {name=ld28 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MTIMING1 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timing current, 8 in series of 0.3u/80u for 1.3 nA at tt, which charges 10 pF to the trip in 5.7 ms. It is 1/780 of a core branch at about the core's current density, so it tracks the core} 40 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 630 0 1 {name=ld29 lab=VDD}
-C {lab_pin.sym} -20 660 0 0 {name=ld30 lab=timing_gate}
-C {lab_pin.sym} 20 690 0 1 {name=ld31 lab=timing_1}
-C {lab_pin.sym} 20 660 0 1 {name=ld32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=MTIMING2 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timing stack, see MTIMING1} 300 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 630 0 1 {name=ld33 lab=timing_1}
-C {lab_pin.sym} 240 660 0 0 {name=ld34 lab=timing_gate}
-C {lab_pin.sym} 280 690 0 1 {name=ld35 lab=timing_2}
-C {lab_pin.sym} 280 660 0 1 {name=ld36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 660 0 0 {name=MTIMING3 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timing stack, see MTIMING1} 560 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 540 630 0 1 {name=ld37 lab=timing_2}
-C {lab_pin.sym} 500 660 0 0 {name=ld38 lab=timing_gate}
-C {lab_pin.sym} 540 690 0 1 {name=ld39 lab=timing_3}
-C {lab_pin.sym} 540 660 0 1 {name=ld40 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=MTIMING4 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timing stack, see MTIMING1} 820 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 630 0 1 {name=ld41 lab=timing_3}
-C {lab_pin.sym} 760 660 0 0 {name=ld42 lab=timing_gate}
-C {lab_pin.sym} 800 690 0 1 {name=ld43 lab=timing_4}
-C {lab_pin.sym} 800 660 0 1 {name=ld44 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=MTIMING5 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timing stack, see MTIMING1} 1080 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1060 630 0 1 {name=ld45 lab=timing_4}
-C {lab_pin.sym} 1020 660 0 0 {name=ld46 lab=timing_gate}
-C {lab_pin.sym} 1060 690 0 1 {name=ld47 lab=timing_5}
-C {lab_pin.sym} 1060 660 0 1 {name=ld48 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=MTIMING6 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timing stack, see MTIMING1} 1340 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 630 0 1 {name=ld49 lab=timing_5}
-C {lab_pin.sym} 1280 660 0 0 {name=ld50 lab=timing_gate}
-C {lab_pin.sym} 1320 690 0 1 {name=ld51 lab=timing_6}
-C {lab_pin.sym} 1320 660 0 1 {name=ld52 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 660 0 0 {name=MTIMING7 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timing stack, see MTIMING1} 1600 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1580 630 0 1 {name=ld53 lab=timing_6}
-C {lab_pin.sym} 1540 660 0 0 {name=ld54 lab=timing_gate}
-C {lab_pin.sym} 1580 690 0 1 {name=ld55 lab=timing_7}
-C {lab_pin.sym} 1580 660 0 1 {name=ld56 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 660 0 0 {name=MTIMING8 l=80u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {timing stack, see MTIMING1} 1860 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1840 630 0 1 {name=ld57 lab=timing_7}
-C {lab_pin.sym} 1800 660 0 0 {name=ld58 lab=timing_gate}
-C {lab_pin.sym} 1840 690 0 1 {name=ld59 lab=timing}
-C {lab_pin.sym} 1840 660 0 1 {name=ld60 lab=VDD}
-C {sg13g2_pr/rppd.sym} 0 880 0 0 {name=RGATE w=0.5e-6 l=200e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
-T {about 100 kOhm, isolates VBP from the 190 um2 of timing gate. Without it, the bias core's restart after power-down stopped transients with timestep too small} 40 810 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 850 0 1 {name=ld61 lab=VBP}
-C {lab_pin.sym} 0 910 0 1 {name=ld62 lab=timing_gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MTIMING l=570u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {timing current, 0.3u/570u for 1.4 nA at tt, which charges 10 pF to the trip in 5.7 ms. It runs at about the core's current density, so it tracks the core. One long device on VBP itself, because a stack of 8 in series behind 100 kOhm stopped the power-down bench at ss_cold with timestep too small 19 us after the wake-up} 40 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 630 0 1 {name=lt1 lab=VDD}
+C {lab_pin.sym} -20 660 0 0 {name=lt2 lab=VBP}
+C {lab_pin.sym} 20 690 0 1 {name=lt3 lab=timing}
+C {lab_pin.sym} 20 660 0 1 {name=lt4 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 260 880 0 0 {name=CTIMING model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 T {timing capacitor, 10 pF, the most the budget allows, so that the timing current stays large against leakage, timing on the bottom plate} 300 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 850 0 1 {name=ld63 lab=VSS}
@@ -221,8 +175,8 @@ C {lab_pin.sym} 1060 1070 0 1 {name=ld97 lab=VDD}
 C {lab_pin.sym} 1020 1100 0 0 {name=ld98 lab=schmitt}
 C {lab_pin.sym} 1060 1130 0 1 {name=ld99 lab=done}
 C {lab_pin.sym} 1060 1100 0 1 {name=ld100 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=MDONEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {done inverter, minimum length, because a 10 um gate held at VDD during SETTLE and power-down drew 15 nA of gate current at ff_hot. Only the rise of done needs to be slow} 1340 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=MDONEN l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {done inverter, 0.15u/4u, which puts its threshold near 0.35 V at every corner. With a lower threshold (minimum length, or 0.3u/1u) the trigger's output crossed it slowly and the power-down bench stopped at the trip with timestep too small at ff_hot, or the ac bench's operating point fell back at ss_cold. Its 0.6 um2 of gate adds about 4 nA in power-down at ff_hot. 10 um drew 15 nA} 1340 1030 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 1070 0 1 {name=ld101 lab=done}
 C {lab_pin.sym} 1280 1100 0 0 {name=ld102 lab=schmitt}
 C {lab_pin.sym} 1320 1130 0 1 {name=ld103 lab=VSS}

@@ -73,7 +73,7 @@ save i(vreset_leak) i(vbare_leak) i(vhold_leak)
 echo "settle_delay: operating point with SETTLE high"
 op
 let t_high_settle_v = v(xsettle.timing)
-let timing_na = @n.xsettle.xmtiming8.nsg13_lv_pmos[ids] * 1e9
+let timing_na = @n.xsettle.xmtiming.nsg13_lv_pmos[ids] * 1e9
 let reset_leak_na = -i(vreset_leak) * 1e9
 let reset_bare_leak_na = -i(vbare_leak) * 1e9
 let hold_leak_na = i(vhold_leak) * 1e9
