@@ -74,16 +74,17 @@ if $?settle_high
 echo "warm start: second pass"
 optran 1 0 1 100n 10u 0
 let vsupply = @vdd[dc]
-alter @vsettle[dc] = $&vsupply
-alter @vsettle[pulse] = [ $&vsupply $&vsupply 0 10n 10n 1 2 ]
+set supply = $&vsupply
+alter @vsettle[dc] = $supply
+alter @vsettle[pulse] = [ $supply $supply 0 10n 10n 1 2 ]
 ac dec 40 0.1 100meg
 let loop_ota_settle = -v(fb) / v(inn)
 wrdata loop_ota_settle.txt loop_ota_settle
 
 * Check that FAST is high with SETTLE high
 reset
-alter @vsettle[dc] = $&vsupply
-alter @vsettle[pulse] = [ $&vsupply $&vsupply 0 10n 10n 1 2 ]
+alter @vsettle[dc] = $supply
+alter @vsettle[pulse] = [ $supply $supply 0 10n 10n 1 2 ]
 op
 let fast_v = v(fast)
 print fast_v
@@ -117,37 +118,15 @@ wrdata loop_servo.txt loop_servo
 
 * Sweep the supply again with SETTLE high and load this deck a third time
 reset
-echo "warm start: sweep"
-* Take the photodiode's dark current out for the sweep, because below half a
-* volt of supply it drives IN far below VSS, and give up on a point with a
-* 2 ns transient in place of one whose timestep collapses. The second pass
-* loads the deck afresh, with both as written.
-optran 1 0 1 1n 2n 0
-alter @i.xdiode.idark[dc] = 0
 set settle_high
-let vsupply = @vdd[dc]
-alter @vsettle[dc] = $&vsupply
-alter @vsettle[pulse] = [ $&vsupply $&vsupply 0 10n 10n 1 2 ]
-dc vdd 0 $&vsupply 10m
-wrnodev warm.ic
-shell python3 $ROOT/benches/warm_start.py
+shell python3 $ROOT/benches/warm_start.py run.sp settle_high
 source warm.sp
 
 else
 
 * Sweep the supply up from 0 V and load this deck again with every node's
 * voltage there as a nodeset, as the ac bench does
-echo "warm start: sweep"
-* Take the photodiode's dark current out for the sweep, because below half a
-* volt of supply it drives IN far below VSS, and give up on a point with a
-* 2 ns transient in place of one whose timestep collapses. The second pass
-* loads the deck afresh, with both as written.
-optran 1 0 1 1n 2n 0
-alter @i.xdiode.idark[dc] = 0
 set warm_start
-let vsupply = @vdd[dc]
-dc vdd 0 $&vsupply 10m
-wrnodev warm.ic
 shell python3 $ROOT/benches/warm_start.py
 source warm.sp
 end

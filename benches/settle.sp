@@ -52,7 +52,7 @@ print timing_v
 * Power up from 0 V with SETTLE held. A 10 us step limit avoids the timestep
 * failures of rail to rail transients at ss_cold, and 100 ms bounds the run.
 option abstol=1e-14 chgtol=1e-16
-save v(out) v(xdut.fast) @n.xdut.xsettle.xmtiming8.nsg13_lv_pmos[ids]
+save v(out) v(xdut.fast) @n.xdut.xsettle.xmtiming.nsg13_lv_pmos[ids]
 + @n.xdut.xsettle.xmswitch1.nsg13_lv_nmos[ids]
 tran 0.1u 100m 0 10u uic
 wrdata settle_out.txt v(out)
@@ -60,7 +60,7 @@ wrdata settle_fast.txt v(xdut.fast)
 
 * Average the timing current and the reset switch's leakage over the first
 * 3.5 ms of the delay, which lasts at least 4 ms at every corner
-meas tran timing_average avg @n.xdut.xsettle.xmtiming8.nsg13_lv_pmos[ids] from=10.1m to=13.6m
+meas tran timing_average avg @n.xdut.xsettle.xmtiming.nsg13_lv_pmos[ids] from=10.1m to=13.6m
 meas tran leak_average avg @n.xdut.xsettle.xmswitch1.nsg13_lv_nmos[ids] from=10.1m to=13.6m
 let timing_na = abs(timing_average) * 1e9
 let reset_leak_na = abs(leak_average) * 1e9
@@ -72,17 +72,7 @@ else
 
 * Sweep the supply up from 0 V and load this deck again with every node's
 * voltage there as a nodeset, as the ac bench does
-echo "warm start: sweep"
-* Take the photodiode's dark current out for the sweep, because below half a
-* volt of supply it drives IN far below VSS, and give up on a point with a
-* 2 ns transient in place of one whose timestep collapses. The second pass
-* loads the deck afresh, with both as written.
-optran 1 0 1 1n 2n 0
-alter @i.xdiode.idark[dc] = 0
 set warm_start
-let vsupply = @vdd[dc]
-dc vdd 0 $&vsupply 10m
-wrnodev warm.ic
 shell python3 $ROOT/benches/warm_start.py
 source warm.sp
 end

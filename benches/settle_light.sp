@@ -55,17 +55,7 @@ else
 
 * Sweep the supply up from 0 V and load this deck again with every node's
 * voltage there as a nodeset, as the ac bench does
-echo "warm start: sweep"
-* Take the photodiode's dark current out for the sweep, because below half a
-* volt of supply it drives IN far below VSS, and give up on a point with a
-* 2 ns transient in place of one whose timestep collapses. The second pass
-* loads the deck afresh, with both as written.
-optran 1 0 1 1n 2n 0
-alter @i.xdiode.idark[dc] = 0
 set warm_start
-let vsupply = @vdd[dc]
-dc vdd 0 $&vsupply 10m
-wrnodev warm.ic
 shell python3 $ROOT/benches/warm_start.py
 source warm.sp
 end

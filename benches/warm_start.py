@@ -1,11 +1,25 @@
 """Warm start of a bench deck"""
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
+# Supply steps of the seed sweep, tried in turn until one reaches the top.
+# Each is a different path through the OTA's turn-on near 0.49 V, and any
+# one of them can lose a point there.
+STEPS = ("10m", "20m", "5m", "15m", "7m")
+
+# Bench states that the seed sweep can take, as ngspice control lines
+STATES = {
+    "dark": [],
+    "settle_high": ["alter @vsettle[dc] = $&vsupply",
+                    "alter @vsettle[pulse] = [ $&vsupply $&vsupply 0 10n 10n 1 2 ]"],
+}
+
 
 class WarmStartError(Exception):
-    """A deck or a node file that is missing or garbled."""
+    """A deck or a node file that is missing or garbled, or a seed that never converged."""
 
 
 def nodesets(ic_text):
@@ -34,28 +48,86 @@ def nodesets(ic_text):
     return lines
 
 
-def warm_deck(deck_text, ic_text):
-    """The deck with a nodeset on every node, placed ahead of its control section."""
+def split_deck(deck_text):
+    """The deck's lines ahead of its one control section, and the lines from it on."""
     deck_lines = deck_text.splitlines()
     starts = [index for index, line in enumerate(deck_lines) if line.strip().lower() == ".control"]
     if len(starts) != 1:
         raise WarmStartError(f"the deck has {len(starts)} control sections where one was expected")
-    cut = starts[0]
-    return "\n".join(deck_lines[:cut] + nodesets(ic_text) + deck_lines[cut:]) + "\n"
+    return deck_lines[:starts[0]], deck_lines[starts[0]:]
+
+
+def warm_deck(deck_text, ic_text):
+    """The deck with a nodeset on every node, placed ahead of its control section."""
+    netlist, control = split_deck(deck_text)
+    return "\n".join(netlist + nodesets(ic_text) + control) + "\n"
+
+
+def seed_deck(deck_text, step, state):
+    """The deck with a control section that sweeps VDD up from 0 V and writes every node's voltage.
+
+    The photodiode's dark current is taken out, because below half a volt of
+    supply it drives IN far below VSS. A point that fails steps gmin before the
+    sources and is given up with a 2 ns transient in place of one whose
+    timestep collapses. None of this reaches the bench's figures, which come
+    from the operating points that start from these voltages.
+    """
+    netlist, control = split_deck(deck_text)
+    ends = [index for index, line in enumerate(control) if line.strip().lower() == ".endc"]
+    if not ends:
+        raise WarmStartError("the deck's control section has no end")
+    tail = [line for line in control[ends[0] + 1:] if line.strip().lower() != ".end"]
+    dark = []
+    if any(line.lower().startswith("xdiode ") for line in netlist):
+        dark = ["alter @i.xdiode.idark[dc] = 0"]
+    elif any(line.lower().startswith("idark ") for line in netlist):
+        dark = ["alter @idark[dc] = 0"]
+    sweep = [".control", "optran 1 1 1 1n 2n 0", *dark, "let vsupply = @vdd[dc]", *STATES[state],
+             f"dc vdd 0 $&vsupply {step}", "let points = length(v(vdd))", "print points", "wrnodev warm.ic",
+             ".endc"]
+    return "\n".join(netlist + sweep + tail + [".end"]) + "\n"
+
+
+def expected_points(log, step):
+    """The point count that a whole sweep prints, from its log."""
+    match = re.search(r"^points\s*=\s*(\S+)", log, re.M)
+    return int(float(match.group(1))) if match else 0
+
+
+def seed(deck_text, state):
+    """Run seed sweeps in their own ngspice until one reaches the top of the supply, and return its voltages."""
+    supply = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", deck_text, re.M | re.I)
+    for step in STEPS:
+        Path("warm.ic").unlink(missing_ok=True)
+        Path("warm_seed.sp").write_text(seed_deck(deck_text, step, state))
+        done = subprocess.run(["ngspice", "-b", "warm_seed.sp"], capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        Path(f"warm_seed_{step}.log").write_text(log)
+        wanted = int(round(float(supply.group(1)) / (float(step[:-1]) * 1e-3))) + 1 if supply else 0
+        whole = expected_points(log, step) >= wanted > 0 and "aborted" not in log
+        try:
+            voltages = Path("warm.ic").read_text()
+            nodesets(voltages)
+        except (OSError, WarmStartError):
+            whole = False
+        print(f"warm_start: seed sweep in {step}V steps {'reached' if whole else 'did not reach'} the top")
+        if whole:
+            return voltages
+    raise WarmStartError("no seed sweep reached the top of the supply")
 
 
 def main(arguments):
-    # Read the run's deck and the sweep's node voltages from the run folder
+    # Read the run's deck, seed its nodes and write the deck that ngspice sources next
     name = arguments[0] if arguments else "run.sp"
+    state = arguments[1] if len(arguments) > 1 else "dark"
     try:
+        if state not in STATES:
+            raise WarmStartError(f"no bench state {state}")
         deck = Path(name).read_text()
-        voltages = Path("warm.ic").read_text()
-        text = warm_deck(deck, voltages)
+        text = warm_deck(deck, seed(deck, state))
     except (OSError, WarmStartError) as error:
         print(f"warm_start: {error}", file=sys.stderr)
         return 1
-
-    # Write the deck that ngspice sources next
     Path("warm.sp").write_text(text)
     print(f"warm_start: {text.count('.nodeset')} nodesets written to warm.sp")
     return 0

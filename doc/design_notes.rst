@@ -485,8 +485,8 @@ the same light_ms with either abstol at tt and ss_cold. The first
 power-down bench had the same fault in its only transient. It now powers up
 from 0 V with uic, as the settle bench does.
 
-Operating points by source stepping
------------------------------------
+Operating points from a warm start
+----------------------------------
 
 Every whole-circuit operating point fails its first Newton iteration, and the
 benches then stepped gmin and, where that failed too, the sources. A copy of
@@ -494,7 +494,8 @@ the ac bench's operating point at ss_cold on the nominal case and the 8
 mismatch samples (core extracted) took 18 to 33 s each that way, and sample 3
 fell back to a transient operating point (FB 368 mV above DL, Zt read
 2.4e-4 MΩ). The ac bench itself did not notice, because it did not check FB.
-Other ways, each on the same 9 cases and on the 18 of tt and ff_hot:
+Other ways, each on the same 9 cases and on the 18 of tt and ff_hot, before
+the release delay was in the circuit:
 
 - ``gminsteps=0`` (Newton, then source stepping): all 27 converged, 2 to 5 s
   each at ss_cold and under 2 s at tt and ff_hot.
@@ -502,37 +503,43 @@ Other ways, each on the same 9 cases and on the 18 of tt and ff_hot:
 - ``srcsteps=50`` (fixed steps): 8 of 9 fell back at ss_cold.
 - ``rshunt=1e15``: converged with gmin stepping, but fell back in sample 7
   once gmin stepping was skipped, and it loads every node.
-- Nodesets on about 50 main nodes from a supply sweep: source stepping still
-  ran, and nodesets taken with SETTLE low made the operating point with
-  SETTLE high go to NaN.
 
-The whole ac bench at ss_cold with its 8 samples took 7 min 52 s of CPU with
-gmin stepping first and one fallback, and 2 min 1 s with ``gminsteps=0`` and
-none (``signoff sim``, core extracted). Every whole-circuit bench except the
-loop and swing benches now skips gmin stepping. The loop bench at ss_cold
-fell back in sample 1 with source stepping alone and converged with gmin
-stepping first, and so did the swing bench in sample 1, so those two keep
-gmin stepping.
-
-Where a bench reads only DC levels from its operating point (the finals of
-the settle, power-down and recovery benches, the start-up bench's core
-level), it sweeps VDD up from 0 V in 10 mV steps and reads the last point. A
-plain operating point of the start-up bench at ss_cold fell back with either
-ladder once Rd's replica sink moved to SINKG, and the sweep converged in 3 s.
-The sweep is not sturdy by itself: in 1 mV steps it fell back at 0.29 V in
-the loop bench, and the settle bench under light at ss_cold fell back in 2
-and 5 mV steps and converged in 10 mV steps. The supply sweeps show why a
-plain operating point is hard to reach at ss_cold: AO jumps from 3 mV to
+Each of these converges by chance. Moving Rd's replica sink to SINKG made the
+start-up bench at ss_cold fall back with either ladder, and once the release
+delay was in the circuit the signoff run fell back at ss_cold in the ac,
+noise, loop, start-up and model benches with ``gminsteps=0``, and a swap of
+the settle cell showed that the older cell failed as often. A supply sweep
+shows why a cold operating point is hard at ss_cold: AO jumps from 3 mV to
 129 mV between 0.485 and 0.495 V of supply, where the OTA turns on.
 
-None of this makes the operating point sturdy against the next change of
-the circuit, so every bench now refuses a run in which ngspice fell back. The
-post script of every whole-circuit bench reads the run's log and stops on
-'Transient op started', and the ac, noise, settle, power-down and recovery
-benches also stop when FB sits more than 50 mV from DL. With SETTLE high, a
-fallback left FB only 5 mV from DL, so only the log shows it. ``make
-op_mismatch`` runs the ac bench on the 8 samples at ss_cold and prints FB − DL
-and the convergence of each (``doc/long_runs.rst``).
+Every whole-circuit bench now starts warm. Its deck first sweeps VDD up from
+0 V in 20 mV steps, each point from the last, writes every node's voltage at
+the top with ``wrnodev``, and ``benches/warm_start.py`` writes the same deck
+with a nodeset on every node. ngspice then sources that deck, whose second
+pass runs the bench's analyses, and each operating point converges in its
+first Newton iteration. The loop bench sweeps a second time with SETTLE high
+for its analyses in the fast mode, because nodesets taken with SETTLE low sent
+that operating point to NaN. Two traps of the sweep were met. Below half a
+volt of supply the photodiode's dark current drives IN far below VSS, and a
+point at 0.21 V then fell back to a transient whose timestep collapsed, an
+error that voids the run. The sweep therefore runs without the dark current,
+a point that fails steps gmin before the sources, and one that still fails is
+given a 2 ns transient instead (``optran``). With the planted Rd fault the
+sweep in 10 mV steps still lost a point at ss_cold this way, and in 20 mV
+steps it did not. The nodesets only seed the second pass, so none of this
+changes a figure.
+
+The ac bench at ss_cold with its 8 samples took 7 min 52 s of CPU with gmin
+stepping first and one fallback, 2 min 1 s with ``gminsteps=0`` and none,
+and RUNTIME_WARM with the warm start and none (``signoff sim``, core
+extracted). The whole signoff run took RUNTIME_SIGNOFF.
+
+The post script of every whole-circuit bench reads the run's log and stops on
+'Transient op started' outside the sweeps, and the ac, noise, settle,
+power-down and recovery benches also stop when FB sits more than 50 mV from
+DL. With SETTLE high a fallback left FB only 5 mV from DL, so only the log
+shows it. ``make op_mismatch`` runs the ac bench on the 8 samples at ss_cold
+and prints FB − DL and the convergence of each (``doc/long_runs.rst``).
 
 The release delay leaked in power-down
 --------------------------------------

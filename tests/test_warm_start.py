@@ -57,10 +57,47 @@ def test_warm_deck_needs_exactly_one_control_section():
         warm_start.warm_deck(DECK.replace(".control\n", "").replace(".endc\n", ""), IC)
 
 
-def test_main_writes_the_deck_and_fails_without_its_inputs(tmp_path, monkeypatch):
+BENCH = """* divider bench
+.param vdd=1.0
+vdd vdd 0 {vdd}
+vsettle settle 0 dc 0 pulse(0 0 0 10n 10n 1 2)
+xdiode in 0 photodiode
+r1 vdd mid 1k
+r2 mid 0 1k
+.control
+op
+.endc
+.param vdd=1.0
+.end
+"""
+
+
+def test_seed_deck_sweeps_the_supply_without_dark_current():
+    lines = warm_start.seed_deck(BENCH, "20m", "dark").splitlines()
+    assert "dc vdd 0 $&vsupply 20m" in lines
+    assert "alter @i.xdiode.idark[dc] = 0" in lines
+    assert "op" not in lines
+    assert lines.index(".endc") < lines.index(".param vdd=1.0", 2) < lines.index(".end")
+
+
+def test_seed_deck_holds_settle_high_only_in_that_state():
+    assert not any("alter @vsettle" in line for line in warm_start.seed_deck(BENCH, "10m", "dark").splitlines())
+    high = warm_start.seed_deck(BENCH, "10m", "settle_high").splitlines()
+    assert "alter @vsettle[dc] = $&vsupply" in high
+
+
+def test_main_fails_without_its_deck_or_with_an_unknown_state(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert warm_start.main([]) == 1
     (tmp_path / "run.sp").write_text(DECK)
-    (tmp_path / "warm.ic").write_text(IC)
+    assert warm_start.main(["run.sp", "nostate"]) == 1
+
+
+def test_main_seeds_a_divider_with_ngspice(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    deck = BENCH.replace("xdiode in 0 photodiode\n", "")
+    (tmp_path / "run.sp").write_text(deck)
     assert warm_start.main([]) == 0
-    assert (tmp_path / "warm.sp").read_text().count(".nodeset") == 2
+    text = (tmp_path / "warm.sp").read_text()
+    assert ".nodeset v(mid)=0.5" in text
+    assert text.index(".nodeset") < text.index(".control")

@@ -28,11 +28,15 @@ op
 let ao_v = v(xdut.ao)
 print ao_v
 
-* Write Zt against frequency
+* Write Zt against frequency. Each analysis starts from a reset circuit and
+* its nodesets, because a noise analysis after the ac one fell back at
+* ss_cold where a fresh one converges.
+reset
 ac dec 40 1 10meg
 wrdata circuit_ac.txt v(out)
 
 * Read the input noise at 5 kHz and write its spectrum
+reset
 noise v(out) iph dec 10 5 200k
 setplot noise1
 wrdata circuit_noise.txt inoise_spectrum
@@ -41,17 +45,7 @@ else
 
 * Sweep the supply up from 0 V and load this deck again with every node's
 * voltage there as a nodeset, as the benches of the whole circuit do
-echo "warm start: sweep"
-* Take the photodiode's dark current out for the sweep, because below half a
-* volt of supply it drives IN far below VSS, and give up on a point with a
-* 2 ns transient in place of one whose timestep collapses. The second pass
-* loads the deck afresh, with both as written.
-optran 1 0 1 1n 2n 0
-alter @idark[dc] = 0
 set warm_start
-let vsupply = @vdd[dc]
-dc vdd 0 $&vsupply 10m
-wrnodev warm.ic
 shell python3 $ROOT/benches/warm_start.py model_circuit.sp
 source warm.sp
 end

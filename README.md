@@ -41,28 +41,34 @@ the phase is read from −V(OUT)/I_ph.
 | VSS | ground and substrate, photodiode anode |
 | IN | photodiode cathode, 0 to 10 nA of DC light besides the dark current |
 | OUT | output into up to 2 pF, quiescent level 0.48 V at typical (idle bench, signoff run) |
-| SETTLE | CMOS input on VDD, active high, no internal pull. Hold it high for 2 ms after VDD is within range, and low in operation |
-| PD | CMOS input on VDD, active high, no internal pull. High powers the block down. To wake it, take SETTLE high, then PD low, and take SETTLE low 5 ms after PD |
+| SETTLE | CMOS input on VDD, active high, no internal pull. Hold it high for 10 ms after VDD is within range, and low in operation |
+| PD | CMOS input on VDD, active high, no internal pull. High powers the block down. To wake it, take SETTLE high, then PD low, and take SETTLE low 10 ms after PD |
 
 While SETTLE is high the pseudo-resistor's replica currents rise, so that it
 falls from 14 to 23 GΩ to 43 to 108 MΩ over the corners
 (`benches/blocks/pseudores_iv.sp`, schematic). The four filter diodes of the
 sink and gate bias are bypassed, and the servo that sets Rd's gate gets
 about 1 µA more tail current. No switch
-touches FB or shorts C1, and the OTA loop keeps at least 78.0° of margin in
-this mode (row `stability_settle`). The fast mode ends with SETTLE. Nothing
-starts it without SETTLE yet, so after a large light step OUT recovers
-through the pseudo-resistor alone (see the recovery rows below).
+touches FB or shorts C1, and the OTA loop keeps at least STAB_SETTLE° of margin in
+this mode (row `stability_settle`). The release has two phases. SETTLE's fall
+ends the bypass of the bias filters at once, and an on-chip delay holds the
+pseudo-resistor's fast mode DELAY_RANGE longer, while the sink's gate and
+Rd's servo settle and the low stack still follows them. A Schmitt trigger on
+a 10 pF capacitor, charged by DELAY_CURRENT from the bias, ends the delay, and
+the delay is reset while SETTLE or PD is high, so a short SETTLE still gives
+the whole delay. Nothing starts the fast mode without SETTLE yet, so after a
+large light step OUT recovers through the pseudo-resistor alone (see the
+recovery rows below).
 
 While PD is high every bias current stops. VBP and VRD go to VDD, VBN to
 VSS, the filter nodes of the sink and the gate bias are discharged, the
 divider of the pseudo-resistor opens, and AO, OUT and the OTA's first stage
-are pulled to their rails. The block then draws 70.7 nA at ff_hot and
-4.1 nA at tt, and OUT sits within 0.02 mV of VSS (power-down bench, signoff
-run, core extracted). After PD falls the
-bias core starts again by itself. SETTLE must be high while PD falls and stay
-high 5 ms after it, because in power-down FB drifts while AO sits at VSS, and
-with the 2 ms of power-up the OTA had not yet left its rail when SETTLE fell.
+are pulled to their rails, and FAST is held low. The block then draws
+PD_FF nA at ff_hot and PD_TT nA at tt, and OUT sits within 0.02 mV of VSS
+(power-down bench, signoff run, core extracted). After PD falls the bias core
+starts again by itself. SETTLE must be high while PD falls and stay high
+10 ms after it, as at power-up, because in power-down FB drifts while AO sits
+at VSS.
 
 ## Cells
 
