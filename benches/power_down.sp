@@ -30,6 +30,9 @@ if $?warm_start
 echo "warm start: second pass"
 optran 1 0 1 100n 10u 0
 
+* Go back to the default tolerances, which the power-up tightened
+option abstol=1e-12 chgtol=1e-14
+
 * Read the final level from the operating point
 let vsupply = @vdd[dc]
 set supply = $&vsupply
@@ -44,6 +47,13 @@ if abs(fb_dl_mv) > 50
   quit 1
 end
 echo "$&out_final 110.01e-3" > power_down_finals.txt
+
+else
+
+* Run the power-up first, from 0 V. With the warm start's nodesets in the
+* deck, a transient with uic starts from them and not from 0 V.
+let vsupply = @vdd[dc]
+set supply = $&vsupply
 
 * Power up from 0 V, so the transient needs no operating point of its own,
 * which would fall back to a transient one at ss_cold with the tighter
@@ -62,8 +72,6 @@ print pd_supply_na pd_out_mv
 * Show that the bias core started again after the wake-up
 meas tran wake_vbn find v(xdut.vbn) at=209m
 wrdata power_down_out.txt v(out)
-
-else
 
 * Sweep the supply up from 0 V and load this deck again with every node's
 * voltage there as a nodeset, as the ac bench does

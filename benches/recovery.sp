@@ -30,6 +30,9 @@ if $?warm_start
 echo "warm start: second pass"
 optran 1 0 1 100n 10u 0
 
+* Go back to the default tolerances, which the power-up tightened
+option abstol=1e-12 chgtol=1e-14
+
 * Read the settled output in the dark, and refuse an operating point with
 * FB away from DL
 let vsupply = @vdd[dc]
@@ -56,14 +59,6 @@ end
 echo "$out_dark $&out_light" > finals.txt
 echo "$supply" > supply.txt
 
-* Power up from 0 V with SETTLE held. The slowest pole, the pseudo-resistor
-* with C1, is near 20 ms, and 200 ms holds several of it. A 10 us step limit
-* avoids the timestep failures of rail to rail transients at ss_cold.
-option abstol=1e-14 chgtol=1e-16
-tran 0.1u 200m 0 10u uic
-wrdata recovery_power.txt v(out)
-wrdata recovery_power_fast.txt v(xdut.fast)
-
 * Step the light from 0 to 10 nA at 1 ms, from the operating point
 alter @vdd[pwl] = [ 0 $supply 1 $supply ]
 alter @iph[pulse] = [ 0 10n 1m 2u 2u 1 2 ]
@@ -78,6 +73,19 @@ tran 10u 200m 0 10u
 wrdata recovery_light.txt v(out)
 
 else
+
+* Run the power-up first, from 0 V. With the warm start's nodesets in the
+* deck, a transient with uic starts from them and not from 0 V.
+let vsupply = @vdd[dc]
+set supply = $&vsupply
+
+* Power up from 0 V with SETTLE held. The slowest pole, the pseudo-resistor
+* with C1, is near 20 ms, and 200 ms holds several of it. A 10 us step limit
+* avoids the timestep failures of rail to rail transients at ss_cold.
+option abstol=1e-14 chgtol=1e-16
+tran 0.1u 200m 0 10u uic
+wrdata recovery_power.txt v(out)
+wrdata recovery_power_fast.txt v(xdut.fast)
 
 * Sweep the supply up from 0 V and load this deck again with every node's
 * voltage there as a nodeset, as the ac bench does

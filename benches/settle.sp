@@ -30,6 +30,9 @@ if $?warm_start
 echo "warm start: second pass"
 optran 1 0 1 100n 10u 0
 
+* Go back to the default tolerances, which the power-up tightened
+option abstol=1e-12 chgtol=1e-14
+
 * Read the final level from the operating point
 let vsupply = @vdd[dc]
 set supply = $&vsupply
@@ -49,6 +52,13 @@ echo "$&out_final 10.01e-3" > settle_finals.txt
 let timing_v = v(xdut.xsettle.timing)
 print timing_v
 
+else
+
+* Run the power-up first, from 0 V. With the warm start's nodesets in the
+* deck, a transient with uic starts from them and not from 0 V.
+let vsupply = @vdd[dc]
+set supply = $&vsupply
+
 * Power up from 0 V with SETTLE held. A 10 us step limit avoids the timestep
 * failures of rail to rail transients at ss_cold, and 100 ms bounds the run.
 option abstol=1e-14 chgtol=1e-16
@@ -67,8 +77,6 @@ let reset_leak_na = abs(leak_average) * 1e9
 let timing_over_leak = timing_na / reset_leak_na
 print timing_na reset_leak_na timing_over_leak
 echo "$supply" > settle_supply.txt
-
-else
 
 * Sweep the supply up from 0 V and load this deck again with every node's
 * voltage there as a nodeset, as the ac bench does

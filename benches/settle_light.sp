@@ -29,6 +29,9 @@ if $?warm_start
 echo "warm start: second pass"
 optran 1 0 1 100n 10u 0
 
+* Go back to the default tolerances, which the power-up tightened
+option abstol=1e-12 chgtol=1e-14
+
 * Read the final level under light from the operating point
 let vsupply = @vdd[dc]
 set supply = $&vsupply
@@ -44,14 +47,19 @@ if abs(fb_dl_mv) > 50
 end
 echo "$&out_final 10.01e-3" > settle_finals.txt
 
+else
+
+* Run the power-up first, from 0 V. With the warm start's nodesets in the
+* deck, a transient with uic starts from them and not from 0 V.
+let vsupply = @vdd[dc]
+set supply = $&vsupply
+
 * Power up from 0 V with SETTLE held, as the dark settle bench
 option abstol=1e-14 chgtol=1e-16
 tran 0.1u 100m 0 10u uic
 wrdata settle_out.txt v(out)
 wrdata settle_fast.txt v(xdut.fast)
 echo "$supply" > settle_supply.txt
-
-else
 
 * Sweep the supply up from 0 V and load this deck again with every node's
 * voltage there as a nodeset, as the ac bench does

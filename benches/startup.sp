@@ -36,20 +36,8 @@ let degen_op = v(xdut.xbias.degen)
 print degen_op
 set degen_op = $&degen_op
 
-* Ramp the supply from 0 V and run to tramp + 1 ms
-let ramp = @vdd[pwl]
-let tramp = ramp[2]
-let run_end = tramp + 1e-3
-let step = tramp / 200
-if step > 1e-6
-  let step = 1e-6
-end
-set tramp = $&tramp
-set run_end = $&run_end
-* Hold the step under 100 ns. A 5 ns limit over the whole millisecond made the
-* 1 us ramp's run take 15 minutes, and a 1 us limit stopped the run at ss_cold
-* with a time step too small near 3 us, where the core starts.
-tran $&step $&run_end 0 100n uic
+* Go back to the first pass's power-up
+setplot tran1
 
 * Find the last time the core current leaves the 10 % band after 90 % of the supply
 let t90 = 0.9 * $tramp
@@ -82,6 +70,24 @@ let bias_us = settle * 1e6
 print bias_us degen_end
 
 else
+
+* Ramp the supply from 0 V and run to tramp + 1 ms. This runs first, because
+* with the warm start's nodesets in the deck a transient with uic starts from
+* them and not from 0 V.
+let ramp = @vdd[pwl]
+let tramp = ramp[2]
+let run_end = tramp + 1e-3
+let step = tramp / 200
+if step > 1e-6
+  let step = 1e-6
+end
+set tramp = $&tramp
+set run_end = $&run_end
+
+* Hold the step under 100 ns. A 5 ns limit over the whole millisecond made the
+* 1 us ramp's run take 15 minutes, and a 1 us limit stopped the run at ss_cold
+* with a time step too small near 3 us, where the core starts.
+tran $&step $&run_end 0 100n uic
 
 * Sweep the supply up from 0 V and load this deck again with every node's
 * voltage there as a nodeset, as the ac bench does

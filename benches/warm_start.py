@@ -83,28 +83,32 @@ def seed_deck(deck_text, step, state):
     elif any(line.lower().startswith("idark ") for line in netlist):
         dark = ["alter @idark[dc] = 0"]
     sweep = [".control", "optran 1 1 1 1n 2n 0", *dark, "let vsupply = @vdd[dc]", *STATES[state],
-             f"dc vdd 0 $&vsupply {step}", "let points = length(v(vdd))", "print points", "wrnodev warm.ic",
+             f"dc vdd 0 $&vsupply {step}", "let points = length(v(vdd))", "print vsupply points", "wrnodev warm.ic",
              ".endc"]
     return "\n".join(netlist + sweep + tail + [".end"]) + "\n"
 
 
-def expected_points(log, step):
-    """The point count that a whole sweep prints, from its log."""
-    match = re.search(r"^points\s*=\s*(\S+)", log, re.M)
-    return int(float(match.group(1))) if match else 0
+def printed(log, name):
+    """The value that a seed sweep's log printed under a name, or 0 when it printed none."""
+    match = re.search(rf"^(?:\w+\.)?{name}\s*=\s*(\S+)", log, re.M)
+    try:
+        return float(match.group(1)) if match else 0.0
+    except ValueError:
+        return 0.0
 
 
 def seed(deck_text, state):
     """Run seed sweeps in their own ngspice until one reaches the top of the supply, and return its voltages."""
-    supply = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", deck_text, re.M | re.I)
     for step in STEPS:
         Path("warm.ic").unlink(missing_ok=True)
         Path("warm_seed.sp").write_text(seed_deck(deck_text, step, state))
         done = subprocess.run(["ngspice", "-b", "warm_seed.sp"], capture_output=True, text=True)
         log = done.stdout + done.stderr
         Path(f"warm_seed_{step}.log").write_text(log)
-        wanted = int(round(float(supply.group(1)) / (float(step[:-1]) * 1e-3))) + 1 if supply else 0
-        whole = expected_points(log, step) >= wanted > 0 and "aborted" not in log
+
+        # Count the points a whole sweep has, and check every node's voltage
+        wanted = round(printed(log, "vsupply") / (float(step[:-1]) * 1e-3)) + 1
+        whole = printed(log, "points") >= wanted > 1 and "aborted" not in log
         try:
             voltages = Path("warm.ic").read_text()
             nodesets(voltages)

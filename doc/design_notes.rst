@@ -512,22 +512,29 @@ the settle cell showed that the older cell failed as often. A supply sweep
 shows why a cold operating point is hard at ss_cold: AO jumps from 3 mV to
 129 mV between 0.485 and 0.495 V of supply, where the OTA turns on.
 
-Every whole-circuit bench now starts warm. Its deck first sweeps VDD up from
-0 V in 20 mV steps, each point from the last, writes every node's voltage at
-the top with ``wrnodev``, and ``benches/warm_start.py`` writes the same deck
-with a nodeset on every node. ngspice then sources that deck, whose second
-pass runs the bench's analyses, and each operating point converges in its
-first Newton iteration. The loop bench sweeps a second time with SETTLE high
-for its analyses in the fast mode, because nodesets taken with SETTLE low sent
-that operating point to NaN. Two traps of the sweep were met. Below half a
-volt of supply the photodiode's dark current drives IN far below VSS, and a
-point at 0.21 V then fell back to a transient whose timestep collapsed, an
-error that voids the run. The sweep therefore runs without the dark current,
-a point that fails steps gmin before the sources, and one that still fails is
-given a 2 ns transient instead (``optran``). With the planted Rd fault the
-sweep in 10 mV steps still lost a point at ss_cold this way, and in 20 mV
-steps it did not. The nodesets only seed the second pass, so none of this
-changes a figure.
+Every whole-circuit bench now starts warm. Before its analyses,
+``benches/warm_start.py`` runs the bench's own netlist in an ngspice of its
+own, sweeping VDD up from 0 V, each point from the last, and writes the deck
+again with every node's voltage at the top as a nodeset. The bench's ngspice
+then sources that deck, whose second pass runs the analyses, and each
+operating point converges in its first Newton iteration. The loop bench seeds
+a second time with SETTLE high for its analyses in the fast mode, because
+nodesets taken with SETTLE low sent that operating point to NaN.
+
+The sweep itself loses points. Below half a volt of supply the photodiode's
+dark current drives IN far below VSS, and a point at 0.21 V fell back to a
+transient whose timestep collapsed, an ngspice error that voids a run. The
+seed therefore runs without the dark current, a point that fails steps gmin
+before the sources, and one that still fails is given a 2 ns transient
+(``optran``). Which step size passes the OTA's turn-on still varies from
+case to case: the loop bench at ss_cold lost a point in 20 mV steps where
+10 mV passed, and the Rd fault the other way round. So the script tries
+steps of 10, 20, 5, 15 and 7 mV in turn until one sweep reaches the top with
+every node finite, and keeps each sweep's log in the run folder
+(``warm_seed_*.log``). Running the seed apart keeps its lost points out of
+the bench's log. The nodesets only seed the second pass, so none of this
+changes a figure, and an operating point that does not converge from them
+still falls back visibly and is refused.
 
 The ac bench at ss_cold with its 8 samples took 7 min 52 s of CPU with gmin
 stepping first and one fallback, 2 min 1 s with ``gminsteps=0`` and none,

@@ -232,7 +232,7 @@ C {lab_pin.sym} 240 1760 0 0 {name=ld134 lab=PD}
 C {lab_pin.sym} 280 1790 0 1 {name=ld135 lab=VSS}
 C {lab_pin.sym} 280 1760 0 1 {name=ld136 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1760 0 0 {name=MFASTNORP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {FAST NOR, see MFASTPD. fast_top sits at VDD in operation and at VSS through this device in power-down} 560 1690 0 0 0.2 0.2 {}
+T {FAST NOR, see MFASTPD. fast_top sits at VDD in operation and falls through this device towards VSS in power-down, to within about a threshold} 560 1690 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 1730 0 1 {name=ld137 lab=fast_top}
 C {lab_pin.sym} 500 1760 0 0 {name=ld138 lab=fast_bar}
 C {lab_pin.sym} 540 1790 0 1 {name=ld139 lab=FAST}
