@@ -4,7 +4,7 @@ distia datasheet
 distia is a low-noise photocurrent front end for the optical channel of a
 wearable PPG chip, in IHP SG13G2 with sg13_lv MOS devices. You place it next
 to an on-chip photodiode. It turns the photocurrent into a voltage with about
-100 MΩ of transimpedance at 5 kHz and 120 fA/√Hz of input noise there, at
+104 MΩ of transimpedance at 5 kHz and 118 fA/√Hz of input noise there, at
 typical conditions, from 13.9 µA. It has no trim.
 
 The photocurrent enters the source of a common-gate device M1, whose drain
@@ -111,22 +111,72 @@ Control pins
      - low
      - normal operation
 
-Drive SETTLE high while VDD ramps and hold it for 2 ms after VDD is within
-range, then take it low. The OTA loop keeps 78.0° of margin or more with
-SETTLE high (loop bench, signoff run), and no switch touches FB or shorts
-C1. As the fast mode ends OUT steps by 2.9 mV at tt, 17.7 mV at ss_cold and
-16.8 mV at ff_hot, and it comes within 5 mV of its final level 24 ms after
-SETTLE falls at tt, 41 ms at ff_hot and 75 ms at ss_cold (settle bench,
-signoff run). The last misses the project's 50 ms, see Not met. The fast
-mode starts only with SETTLE. Nothing starts it after a large light step.
+Drive SETTLE high while VDD ramps and hold it for 10 ms after VDD is within
+range, then take it low. The OTA loop keeps 77.9° of margin or more with
+SETTLE high (loop bench, signoff run), and no switch touches FB or shorts C1.
 
-To power the block down, take PD high. SETTLE may stay low. To wake it, take
-SETTLE high, then PD low, and take SETTLE low 5 ms after PD. The bias core
-starts again by itself. OUT then comes within 5 mV of its level 27.9 ms after
-SETTLE falls at tt, 41.3 ms at ff_hot and 98.0 ms at ss_cold (power-down bench,
-signoff run, core extracted), and the last misses the project's 50 ms, see Not met. In
-power-down the block draws 4.1 nA at tt and 70.7 nA at ff_hot, read over a
-millisecond after 18 ms of power-down.
+The release has two phases. SETTLE's fall ends the bypass of the bias filters
+at once. An on-chip delay holds the pseudo-resistor's fast mode for longer,
+while the sink's gate and Rd's servo settle, and a Schmitt trigger ends it.
+The delay is reset while SETTLE or PD is high, so a short SETTLE pulse gives
+the whole delay. Its timing current follows the bias and stays at least 228
+times the reset switch's leakage (row ``delay_timing_ratio``, at least 10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Delay from SETTLE falling to FAST falling (ms)
+     - 7.67
+     - 5.69
+     - 4.11
+   * - Timing current (nA)
+     - 1.09
+     - 1.41
+     - 1.95
+   * - Step of OUT as FAST falls (mV)
+     - 5.6
+     - 6.4
+     - 3.5
+   * - OUT within 5 mV after SETTLE falls, dark (ms)
+     - 7.7
+     - 24.4
+     - 20.6
+   * - OUT within 5 mV after SETTLE falls, 10 nA of light (ms)
+     - 45.1
+     - 28.6
+     - 21.4
+   * - OUT within 5 mV after SETTLE falls after a wake-up (ms)
+     - 7.7
+     - 24.4
+     - 20.6
+
+The figures come from the settle and power-down benches of the signoff run,
+core extracted. At the crossings of the ranges the delay lies between 3.65
+and 7.67 ms (``benches/blocks/settle_delay.sp``, schematic, see
+``doc/crossings.rst``). When FAST falls, OUT steps by the figure above within
+50 µs. SETTLE's own fall moves OUT too, as the bypass ends and its switches
+release their charge: by 3.5 mV at tt, 4.5 mV at ss_cold and 15.7 mV at
+ff_hot over the next 50 µs in the dark, and by up to 17.2 mV at ff_hot under
+light, read from the same runs' records. The fast mode removes that move
+before FAST falls. Count the delay in your SETTLE timing: OUT is
+settled to 5 mV at most 50 ms after SETTLE falls at every corner. With 2 ms of
+SETTLE at power-up, OUT under 10 nA of light took 68 ms at ss_cold, because
+the sink's gate was still 14 mV from its level, so hold SETTLE for the whole
+10 ms.
+
+The fast mode starts only with SETTLE. Nothing starts it after a large light
+step.
+
+To power the block down, take PD high. SETTLE may stay low. FAST is held low
+in power-down, and the delay is reset. To wake the block, take SETTLE high,
+then PD low, and take SETTLE low 10 ms after PD. The bias core starts again by
+itself. OUT then settles as the table shows. In power-down the block draws
+4.9 nA at tt and 83.9 nA at ff_hot, read over a millisecond after 18 ms of
+power-down. The wake-up under light was not run.
 
 Performance
 -----------
@@ -152,74 +202,74 @@ revision.
      - Max
    * - Transimpedance at 5 kHz (MΩ)
      - ≥ 50
-     - 114.2
-     - 100.8
-     - 94.7
-     - 94.7
-     - 114.2
+     - 114.7
+     - 104.1
+     - 99.5
+     - 99.5
+     - 114.7
    * - Transimpedance at 5 kHz, model (MΩ)
      -
-     - 113.9
-     - 100.5
-     - 94.4
-     - 94.4
-     - 113.9
+     - 114.4
+     - 103.9
+     - 99.3
+     - 99.3
+     - 114.4
    * - Transimpedance with 10 nA of DC light (MΩ)
      - 50 to 150
-     - 136.3
-     - 111.7
-     - 101.2
-     - 101.2
-     - 136.3
+     - 137.3
+     - 116.6
+     - 107.5
+     - 107.5
+     - 137.3
    * - Bandwidth with the 1 pF photodiode (kHz)
      - ≥ 50
-     - 108
-     - 125
-     - 134
-     - 108
-     - 134
+     - 109
+     - 121
+     - 128
+     - 109
+     - 128
    * - Bandwidth with 10 nA of DC light (kHz)
      - ≥ 50
      - 105
-     - 125
-     - 137
+     - 121
+     - 130
      - 105
-     - 137
+     - 130
    * - Phase departure from 1 kHz, 100 Hz to 5 kHz (°)
      - ≤ 10
      - 3.8
      - 4.0
-     - 6.6
+     - 6.7
      - 3.8
-     - 6.6
+     - 6.7
    * - Input noise at 5 kHz (fA/√Hz)
      - ≤ 250
      - 107
-     - 120
-     - 134
+     - 118
+     - 131
      - 107
-     - 134
+     - 131
    * - Input noise at 5 kHz, model (fA/√Hz)
      -
      - 105
-     - 118
+     - 117
      - 135
      - 105
      - 135
    * - Input noise at 1 kHz (fA/√Hz)
      - ≤ 250
-     - 163
-     - 194
-     - 238
-     - 163
-     - 238
+     - 164
+     - 195
+     - 244
+     - 164
+     - 244
    * - Input noise from 10 Hz to 10 kHz, model (pA)
      - ≤ 15, stretch
-     - 16.3
-     - 19.3
-     - 23.0
-     - 16.3
-     - 23.0
+     - 17.4
+     - 19.9
+     - 22.8
+     - 17.4
+     - 22.8
    * - Swing at 1 kHz and 1.08 V (mVpp)
      - ≥ 300
      - 322
@@ -230,38 +280,38 @@ revision.
    * - THD of that swing (%)
      - ≤ 1
      - 0.36
-     - 0.26
-     - 0.21
-     - 0.21
+     - 0.27
+     - 0.25
+     - 0.25
      - 0.36
    * - Transimpedance of light pulses (MΩ)
      - ≥ 50
-     - 134.5
-     - 110.7
-     - 98.4
-     - 98.4
-     - 134.5
+     - 134.9
+     - 115.7
+     - 104.7
+     - 104.7
+     - 134.9
    * - OTA loop phase margin (°)
      - ≥ 60
-     - 74.1
-     - 73.2
-     - 72.1
-     - 72.1
-     - 74.1
+     - 74.0
+     - 73.1
+     - 72.0
+     - 72.0
+     - 74.0
    * - Worst gain from VDD to OUT, 100 Hz to 10 kHz
      - ≤ 2
-     - 1.36
-     - 1.15
-     - 1.07
-     - 1.07
-     - 1.36
+     - 0.90
+     - 0.96
+     - 1.03
+     - 0.90
+     - 1.03
    * - Start-up of the bias core after a 1 µs ramp (µs)
      - ≤ 100
-     - 7.44
-     - 6.81
-     - 6.70
-     - 6.70
-     - 7.44
+     - 8.58
+     - 7.90
+     - 7.81
+     - 7.81
+     - 8.58
    * - OUT in power-down (mV)
      - ±50
      - 0.0000
@@ -278,11 +328,11 @@ revision.
      -
    * - Supply current in power-down (nA)
      - ≤ 100 at ff_hot
-     - 0.38
-     - 4.1
-     - 70.7
-     - 0.38
-     - 70.7
+     - 0.45
+     - 4.9
+     - 83.9
+     - 0.45
+     - 83.9
 
 The swing row sets its own amplitude for about 320 mVpp. ``make swing_max``
 raises it until THD reaches 1 %, see ``doc/long_runs.rst``. Over eight
@@ -302,11 +352,12 @@ there slowly after a step (see Recovery).
 Recovery
 --------
 
-After power-up with SETTLE held for 2 ms, OUT comes within 5 mV of its final
-level in 26 ms at tt, 77 ms at ss_cold and 43 ms at ff_hot. After a 0 to
-10 nA light step, which does not start the fast mode, it takes 146 ms at tt,
-167 ms at ss_cold and 77 ms at ff_hot (recovery bench, signoff run). Allow a
-settling time of this order in your system after a large change of light.
+After power-up with SETTLE held for 10 ms, OUT comes within 5 mV of its final
+level 34 ms after the supply ramp at tt, 18 ms at ss_cold and 31 ms at
+ff_hot. After a 0 to 10 nA light step, which does not start the fast mode,
+it takes 147 ms at tt, 167 ms at ss_cold and 78 ms at ff_hot (recovery bench,
+signoff run, core extracted). Allow a settling time of this order in your
+system after a large change of light.
 
 Model
 -----
@@ -327,25 +378,25 @@ corner (``build/signoff/distia/spec/model/CORNER/command.log``).
      - tt
      - ff_hot
    * - Input noise at 5 kHz, model against transistors (dB)
-     - −0.16
-     - −0.13
-     - +0.08
+     - −0.12
+     - −0.04
+     - +0.24
    * - Zt at 5 kHz, model (transistors) (MΩ)
-     - 113.9 (114.2)
-     - 100.5 (100.8)
-     - 94.4 (94.7)
+     - 114.4 (114.7)
+     - 103.9 (104.1)
+     - 99.3 (99.5)
    * - Bandwidth, model (transistors) (kHz)
-     - 108 (108)
-     - 122 (125)
-     - 129 (134)
+     - 108 (109)
+     - 118 (121)
+     - 123 (128)
    * - Integrated noise, model (transistors) (pA)
-     - 16.3 (16.0)
-     - 19.3 (18.9)
-     - 23.0 (22.2)
-   * - Shares of the noise power at 5 kHz, input stage / sink and bias / OTA (%)
-     - 55 / 23 / 21
-     - 53 / 22 / 23
-     - 52 / 23 / 24
+     - 17.4 (16.4)
+     - 19.9 (18.7)
+     - 22.8 (21.4)
+   * - Shares of the noise power at 5 kHz, Rd / sink / OTA (%)
+     - 56 / 23 / 20
+     - 53 / 24 / 21
+     - 48 / 29 / 20
 
 With Rd's length typed a decade short (the planted fault
 ``tests/faults/rd_short.patch``), Zt at tt falls to 7.5 MΩ and the zt_5k row
@@ -441,27 +492,17 @@ Not met
      - Limit
      - Best figure
      - Why
-   * - Settling after SETTLE falls
-     - ≤ 50 ms
-     - 24 ms at tt, 41 ms at ff_hot, 75 ms at ss_cold
-     - at ss_cold the sink's gate returns over about 40 ms from the level
-       SETTLE held it at
-   * - Settling after a wake-up
-     - ≤ 50 ms
-     - 27.9 ms at tt, 41.3 ms at ff_hot, 98.0 ms at ss_cold
-     - as for the settling after SETTLE falls, which a longer hold of
-       SETTLE does not change
    * - Recovery after a light step
      - ≤ 100 ms
-     - 77 ms at ff_hot, 146 ms at tt, 167 ms at ss_cold
+     - 78 ms at ff_hot, 147 ms at tt, 167 ms at ss_cold
      - no detector starts the fast mode without SETTLE
    * - DC current into FB
      - ≤ 0.1 pA at ff_hot
-     - 1.28 pA
+     - 1.30 pA
      - the kit's gate tunnelling current
    * - Integrated input noise (stretch)
      - ≤ 15 pA
-     - 16.3 pA at ss_cold (model)
+     - 17.4 pA at ss_cold (model)
      - flicker below 1 kHz
 
 The attempts behind the rows with records are in ``doc/attempts``, and

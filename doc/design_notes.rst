@@ -537,9 +537,12 @@ changes a figure, and an operating point that does not converge from them
 still falls back visibly and is refused.
 
 The ac bench at ss_cold with its 8 samples took 7 min 52 s of CPU with gmin
-stepping first and one fallback, 2 min 1 s with ``gminsteps=0`` and none,
-and RUNTIME_WARM with the warm start and none (``signoff sim``, core
-extracted). The whole signoff run took RUNTIME_SIGNOFF.
+stepping first and one fallback, and 2 min 1 s with ``gminsteps=0`` and
+none, before the delay (``signoff sim``, core extracted). The whole signoff
+run of ``signoff/distia.toml`` took 13 min of wall time and 68 min of CPU
+with ``gminsteps=0`` from a cold start, and lost its ss_cold figures in six
+benches. With the warm start it took 7 min 3 s and 40 min of CPU, and no
+operating point fell back.
 
 The post script of every whole-circuit bench reads the run's log and stops on
 'Transient op started' outside the sweeps, and the ac, noise, settle,
@@ -557,8 +560,10 @@ core extracted). An operating point with PD high showed 74 nA through the
 stack's last boost switch and its 10 µm sink, whose gate sits at VSS but whose
 2 µm length leaks, and 15 nA of gate current into the done inverter's 10 µm
 NMOS, held at VDD. FAST is now the NOR of the delay's NAND and PD, so it is
-low in power-down, and the done inverter's pull-down has minimum length. The
-power-down current at ff_hot is 79.5 nA. The hold PMOS and the reset switch's
+low in power-down, and the done inverter's pull-down is 0.15u/4u. A
+minimum-length pull-down lowered the inverter's threshold enough to stop the
+power-down bench at ff_hot at the trip, and its 0.6 µm² of gate adds about
+4 nA. The power-down current at ff_hot is 83.9 nA (signoff run). The hold PMOS and the reset switch's
 keeper still take their gate from the NAND itself, because a FAST gated low
 by PD would have turned both on against the reset switch.
 

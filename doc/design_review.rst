@@ -248,8 +248,8 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - Rows of at most 50 ms to 5 mV and at most 20 mV of release step. C1
        at four units and twice the replica current keep R_pr·C1 near 20 ms
        with half the AO − FB.
-     - rows ``settle_ms`` and ``settle_step_mv`` at every corner
-     - built, settle_ms missed at ss_cold (``signoff/pending``)
+     - rows ``settle_ms``, ``settle_light_ms`` and ``settle_step_mv`` at every corner
+     - built, met with the two-phase release
    * - 26
      - A threshold element across C1 still leaves about 4·R_pr·C1 of
        recovery after a light step.
@@ -280,7 +280,7 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
        follower's drain.
      - rows ``pd_supply`` (read over a millisecond after 18 ms of
        power-down), ``pd_out`` and ``wake_ms`` from the power-down bench
-     - built, wake_ms missed at ss_cold (``signoff/pending``)
+     - built
    * - 29
      - A longer Rd lowers the drain pole and the servo's tail ratio.
      - minor
@@ -326,8 +326,8 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - The operating point is made sturdy first (``doc/design_notes.rst``).
        Every node of the delay sits at a rail through a conducting device in
        both DC states, and a Schmitt trigger ends the delay.
-     - STATUS33
-     - STATUS33B
+     - the settle, settle_light, recovery and power-down benches at every corner with the delay in the circuit, each refusing a fallback operating point; the delay's timing node printed at VDD with SETTLE low (figure ``settle.timing_v``) and at VSS with SETTLE high (``benches/blocks/settle_delay.sp``)
+     - built, no whole-circuit operating point fell back in the signoff run
    * - 34
      - A minimum NMOS reset switch leaks 0.14 to 0.29 nA at ff_hot, so a
        timer of a few tenths of a nanoamp stretches or never ends there, and
@@ -335,16 +335,16 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - serious
      - The timing current is at least ten times the reset switch's leakage
        at ff_hot, and the delay is printed at every corner and crossing.
-     - STATUS34
-     - STATUS34B
+     - row ``delay_timing_ratio`` at ff_hot, 228 in the signoff run; the delay, timing current and leakage at every corner and crossing (``doc/crossings.rst``)
+     - built
    * - 35
      - A supply sweep to each operating point costs about 259 s of CPU, and
        CI solves about 62 of them.
      - minor
      - The way to the operating point is chosen by the CPU time of the whole
        of CI.
-     - STATUS35
-     - STATUS35B
+     - the signoff run's time with the warm start (``doc/design_notes.rst``), and ``make op_mismatch`` on the ac bench at ss_cold (``doc/long_runs.rst``)
+     - built, a warm start from a supply sweep that runs in an ngspice of its own
    * - 36
      - With Rd's replica sink on SINKG, the filter diodes carry 2.6 and
        1.3 nA at ff_hot, and one discharge switch on SINKG and two on SINKRG
@@ -352,8 +352,8 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - minor
      - SINKG takes two discharge switches and SINKRG one, as the diodes
        carry two gates and one.
-     - STATUS36
-     - STATUS36B
+     - row ``pd_supply`` at ff_hot and ``wake_ms`` at every corner in the power-down bench
+     - built, 83.9 nA at ff_hot and wake_ms 7.7 to 24.4 ms
    * - 37
      - The low range's THD grows with amplitude, and a sine sized for
        320 mVpp reads about 1.05 % at ss_cold with five units.

@@ -1,9 +1,10 @@
 Long runs
 =========
 
-Two sets of runs take too long for CI and stay in make targets. Both use the
-block decks on the schematic netlists in ``build/cells``, through
-``scripts/block_sim``. None of them runs on an extracted layout.
+Three sets of runs take too long for CI and stay in make targets. The first
+two use the block decks on the schematic netlists in ``build/cells``, through
+``scripts/block_sim``, and run on no extracted layout. The third runs the ac
+bench with the drawn blocks extracted.
 
 Largest swing at 1 % THD
 ------------------------
@@ -113,3 +114,55 @@ light step the same current limits FB's slew. The rows are pending with three
 recorded attempts in ``doc/attempts``. The signoff run gives the same picture
 with the drawn blocks extracted (200, 200 and 141 ms after power-up, 178, 199
 and 77 ms after the light step, at tt, ss_cold and ff_hot).
+
+Operating points of the mismatch samples
+----------------------------------------
+
+You run::
+
+    make op_mismatch
+
+which calls ``scripts/op_mismatch``. It runs the ac bench at ss_cold with
+``signoff sim``, which takes the nominal case and the 8 fixed-seed mismatch
+samples with cgstage, ota and capfb extracted, and prints each run's FB − DL
+at its operating point and whether every operating point of the run
+converged without the transient fallback. The run after the warm start gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - FB − DL (mV)
+     - Converged
+   * - nominal
+     - 0.112
+     - yes
+   * - sample 1
+     - −2.529
+     - yes
+   * - sample 2
+     - 3.750
+     - yes
+   * - sample 3
+     - 9.205
+     - yes
+   * - sample 4
+     - −2.593
+     - yes
+   * - sample 5
+     - 1.624
+     - yes
+   * - sample 6
+     - 10.635
+     - yes
+   * - sample 7
+     - 8.948
+     - yes
+   * - sample 8
+     - −0.314
+     - yes
+
+Every operating point converged in its first Newton iteration, from the
+nodesets of the warm start. Before it, with gmin and source stepping from a
+cold start, sample 3 fell back to a transient operating point with FB 368 mV
+above DL and read Zt as 2.4e-4 MΩ.

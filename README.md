@@ -49,12 +49,12 @@ falls from 14 to 23 GΩ to 43 to 108 MΩ over the corners
 (`benches/blocks/pseudores_iv.sp`, schematic). The four filter diodes of the
 sink and gate bias are bypassed, and the servo that sets Rd's gate gets
 about 1 µA more tail current. No switch
-touches FB or shorts C1, and the OTA loop keeps at least STAB_SETTLE° of margin in
+touches FB or shorts C1, and the OTA loop keeps at least 77.9° of margin in
 this mode (row `stability_settle`). The release has two phases. SETTLE's fall
 ends the bypass of the bias filters at once, and an on-chip delay holds the
-pseudo-resistor's fast mode DELAY_RANGE longer, while the sink's gate and
+pseudo-resistor's fast mode 4.1 to 7.7 ms longer, while the sink's gate and
 Rd's servo settle and the low stack still follows them. A Schmitt trigger on
-a 10 pF capacitor, charged by DELAY_CURRENT from the bias, ends the delay, and
+a 10 pF capacitor, charged by 1.1 to 1.9 nA from the bias, ends the delay, and
 the delay is reset while SETTLE or PD is high, so a short SETTLE still gives
 the whole delay. Nothing starts the fast mode without SETTLE yet, so after a
 large light step OUT recovers through the pseudo-resistor alone (see the
@@ -64,7 +64,7 @@ While PD is high every bias current stops. VBP and VRD go to VDD, VBN to
 VSS, the filter nodes of the sink and the gate bias are discharged, the
 divider of the pseudo-resistor opens, and AO, OUT and the OTA's first stage
 are pulled to their rails, and FAST is held low. The block then draws
-PD_FF nA at ff_hot and PD_TT nA at tt, and OUT sits within 0.02 mV of VSS
+83.9 nA at ff_hot and 4.9 nA at tt, and OUT sits within 0.02 mV of VSS
 (power-down bench, signoff run, core extracted). After PD falls the bias core
 starts again by itself. SETTLE must be high while PD falls and stay high
 10 ms after it, as at power-up, because in power-down FB drifts while AO sits
@@ -75,12 +75,12 @@ at VSS.
 | Cell | Content | Drawn area (µm²) |
 |---|---|---|
 | `bias_gm` | constant-gm core with an rppd resistor, 1 µA a branch, its start-up, and the switches that hold VBP at VDD and VBN at VSS in power-down | not drawn |
-| `inbias` | the 45 nA sink at IN, the gate bias VCG, the servo that ties Rd's DC resistance to an rppd reference, the filter bypass and tail boost of the fast mode, and the power-down switches that pull VRD to VDD and discharge the filter nodes | not drawn |
+| `inbias` | the 45 nA sink at IN, the gate bias VCG, the servo that ties Rd's DC resistance to an rppd reference with its replica sink on the sink's own gate, the filter bypass and tail boost of the fast mode, and the power-down switches that pull VRD to VDD and discharge the filter nodes | not drawn |
 | `cgstage` | M1, Rd (0.3u/76u) and the LS follower with its sink, and a second follower that gives DLR, a copy of DL | 1,323 |
 | `ota` | two-stage Miller OTA with an NMOS input pair and a 0.6 pF Miller capacitor | 2,236 |
 | `capfb` | C1 (4 units) at the centre of a 12 x 12 array of cap_cmim, 96 C2 units around it and a ring of 44 dummies | 39,085 |
 | `pseudores` | four balanced PMOS pairs in series, each gate held a replica's V_SG below a tap of a divider from AO to DLR, with a switched boost sink on each replica and a gate that opens the divider in power-down | not drawn |
-| `settle` | the SETTLE and PD inputs, the FAST and BYPASS signals of the fast mode, the ON and OFF signals of power-down, and the pull-up that holds the OTA's first stage at VDD in power-down | not drawn |
+| `settle` | the SETTLE and PD inputs, the BYPASS signal that ends with SETTLE, the release delay that holds FAST 4 to 8 ms longer, the ON and OFF signals of power-down, and the pull-up that holds the OTA's first stage at VDD in power-down | not drawn |
 | `buffer` | NMOS source follower and its sink, with the switches that pull AO and OUT to VSS and open the follower's drain in power-down | not drawn |
 
 Each cell is an xschem schematic in `xschem/`. The top level
@@ -103,31 +103,33 @@ the sizes.
 
 | Row | Limit | tt | tt model | ss_cold | ss_cold model | ff_hot | ff_hot model |
 |---|---|---|---|---|---|---|---|
-| Zt at 5 kHz (MΩ) | ≥ 50 | 100.8 | 100.5 | 114.2 | 113.9 | 94.7 | 94.4 |
-| bandwidth (kHz) | ≥ 50 | 125 | 122 | 108 | 108 | 134 | 129 |
-| phase departure, 100 Hz to 5 kHz (°) | ≤ 10 | 4.0 | 4.1 | 3.8 | 3.9 | 6.6 | 7.0 |
-| input noise at 5 kHz (fA/√Hz) | ≤ 250 | 120 | 118 | 107 | 105 | 134 | 135 |
+| Zt at 5 kHz (MΩ) | ≥ 50 | 104.1 | 103.9 | 114.7 | 114.4 | 99.5 | 99.3 |
+| bandwidth (kHz) | ≥ 50 | 121 | 118 | 109 | 108 | 128 | 123 |
+| phase departure, 100 Hz to 5 kHz (°) | ≤ 10 | 4.0 | 4.2 | 3.8 | 3.9 | 6.7 | 7.0 |
+| input noise at 5 kHz (fA/√Hz) | ≤ 250 | 118 | 117 | 107 | 105 | 131 | 135 |
 | swing at 1.08 V (mVpp) | ≥ 300 | 322 |  | 322 |  | 321 |  |
-| THD at 1.08 V (%) | ≤ 1 | 0.26 |  | 0.36 |  | 0.21 |  |
-| pulse Zt (MΩ) | ≥ 50 | 110.7 |  | 134.5 |  | 98.4 |  |
-| OTA loop phase margin (°) | ≥ 60 | 73.2 |  | 74.1 |  | 72.1 |  |
-| OTA loop phase margin with SETTLE high (°) | ≥ 60 | 78.0 |  | 78.7 |  | 79.1 |  |
-| start-up after a 1 µs ramp (µs) | ≤ 100 | 6.81 |  | 7.44 |  | 6.70 |  |
-| Zt with 10 nA of light (MΩ) | 50 to 150 | 111.7 |  | 136.3 |  | 101.2 |  |
-| bandwidth with 10 nA of light (kHz) | ≥ 50 | 125 |  | 105 |  | 137 |  |
-| worst gain from VDD to OUT, 100 Hz to 10 kHz | ≤ 2 | 1.15 |  | 1.36 |  | 1.07 |  |
-| Rd's r/R_DC | ≤ 1.4 | 1.16 |  | 1.21 |  | 1.11 |  |
-| M1 V_DS at 1.08 V (mV) | ≥ 150 | 331 |  | 335 |  | 290 |  |
-| VRD at 1.08 V (mV) | ≥ 100 | 195 |  | 211 |  | 184 |  |
-| AO − FB (mV) | ±50 | 16.8 |  | 5.8 |  | 28.0 |  |
-| servo phase margin (°) | ≥ 60 | 95.9 |  | 93.3 |  | 102.9 |  |
-| input noise at 1 kHz (fA/√Hz) | ≤ 250 | 194 | 179 | 163 | 151 | 238 | 218 |
-| settling after SETTLE falls (ms) | ≤ 50 | 23.8 |  | 75.1, missed |  | 41.3 |  |
-| step of OUT as FAST falls (mV) | ≤ 20 | 2.9 |  | 17.7 |  | 16.8 |  |
-| recovery after power-up with SETTLE (ms) | ≤ 100 | 25.8 |  | 77.1 |  | 43.3 |  |
-| recovery after a light step (ms) | ≤ 100 | 146, missed |  | 167, missed |  | 76.6 |  |
+| THD at 1.08 V (%) | ≤ 1 | 0.27 |  | 0.36 |  | 0.25 |  |
+| pulse Zt (MΩ) | ≥ 50 | 115.7 |  | 134.9 |  | 104.7 |  |
+| OTA loop phase margin (°) | ≥ 60 | 73.1 |  | 74.0 |  | 72.0 |  |
+| OTA loop phase margin with SETTLE high (°) | ≥ 60 | 77.9 |  | 78.7 |  | 79.1 |  |
+| start-up after a 1 µs ramp (µs) | ≤ 100 | 7.90 |  | 8.58 |  | 7.81 |  |
+| Zt with 10 nA of light (MΩ) | 50 to 150 | 116.6 |  | 137.3 |  | 107.5 |  |
+| bandwidth with 10 nA of light (kHz) | ≥ 50 | 121 |  | 105 |  | 130 |  |
+| worst gain from VDD to OUT, 100 Hz to 10 kHz | ≤ 2 | 0.96 |  | 0.90 |  | 1.03 |  |
+| Rd's r/R_DC | ≤ 1.4 | 1.16 |  | 1.21 |  | 1.12 |  |
+| M1 V_DS at 1.08 V (mV) | ≥ 150 | 320 |  | 307 |  | 295 |  |
+| VRD at 1.08 V (mV) | ≥ 100 | 209 |  | 208 |  | 213 |  |
+| AO − FB (mV) | ±50 | 16.9 |  | 5.7 |  | 28.2 |  |
+| servo phase margin (°) | ≥ 60 | 95.8 |  | 93.8 |  | 101.4 |  |
+| input noise at 1 kHz (fA/√Hz) | ≤ 250 | 195 | 181 | 164 | 152 | 244 | 220 |
+| settling after SETTLE falls (ms) | ≤ 50 | 24.4 |  | 7.7 |  | 20.6 |  |
+| settling after SETTLE falls, 10 nA of light (ms) | ≤ 50 | 28.6 |  | 45.1 |  | 21.4 |  |
+| release delay from SETTLE falling to FAST falling (ms) |  | 5.69 |  | 7.67 |  | 4.11 |  |
+| step of OUT as FAST falls (mV) | ≤ 20 | 6.4 |  | 5.6 |  | 3.5 |  |
+| recovery after power-up with SETTLE (ms) | ≤ 100 | 34.4 |  | 17.7 |  | 30.6 |  |
+| recovery after a light step (ms) | ≤ 100 | 147, missed |  | 167, missed |  | 78.0 |  |
 | OUT in power-down (mV) | ±50 | 0.0002 |  | 0.0000 |  | 0.010 |  |
-| settling after a wake-up (ms) | ≤ 50 | 27.9 |  | 98.0, missed |  | 41.3 |  |
+| settling after a wake-up (ms) | ≤ 50 | 24.4 |  | 7.7 |  | 20.6 |  |
 
 After a 1 ms ramp the core has settled before the supply reaches 90 %, so
 the start-up row reads 0 there at every corner. Some rows hold at one corner
@@ -136,19 +138,20 @@ or in mismatch samples only.
 | Row | Limit | Where | Figure |
 |---|---|---|---|
 | supply current (µA) | ≤ 40 | tt | 13.9 |
-| supply current in power-down (nA) | ≤ 100 | ff_hot | 70.7 |
-| DC current into FB (pA) | ≤ 0.1 | ff_hot | 1.28, missed |
-| servo tail over gate currents | ≥ 5 | ff_hot | 7.87 |
-| AO − FB (mV) | ±50 | ff, 0 °C, 1.08 V, bcs | 41.4 |
-| VRD (mV) | ≥ 100 | ss, 70 °C, 1.08 V, wcs | 122.8 |
-| THD at 1.08 V, worst of 8 samples (%) | ≤ 1 | tt | 0.31 |
-| Zt at 5 kHz, lowest of 8 samples (MΩ) | ≥ 50 | tt | 96.4 |
+| supply current in power-down (nA) | ≤ 100 | ff_hot | 83.9 |
+| release delay's timing current over its reset switch's leakage | ≥ 10 | ff_hot | 228 |
+| DC current into FB (pA) | ≤ 0.1 | ff_hot | 1.30, missed |
+| servo tail over gate currents | ≥ 5 | ff_hot | 9.06 |
+| AO − FB (mV) | ±50 | ff, 0 °C, 1.08 V, bcs | 41.6 |
+| VRD (mV) | ≥ 100 | ss, 70 °C, 1.08 V, wcs | 123.7 |
+| THD at 1.08 V, worst of 8 samples (%) | ≤ 1 | tt | 0.35 |
+| Zt at 5 kHz, lowest of 8 samples (MΩ) | ≥ 50 | tt | 99.0 |
 | AO − FB, largest of 8 samples (mV) | ±50 | tt | 17.3 |
-| quiescent OUT, sigma of 16 samples (mV), stretch | ≤ 10 | tt | 6.26 |
-| input noise at 5 kHz (fA/√Hz), stretch | ≤ 150 | tt | 120.0 |
-| input noise from 10 Hz to 10 kHz, model (pA), stretch | ≤ 15 | tt, ss_cold, ff_hot | 19.3, 16.3, 23.0, missed |
+| quiescent OUT, sigma of 16 samples (mV), stretch | ≤ 10 | tt | 6.43 |
+| input noise at 5 kHz (fA/√Hz), stretch | ≤ 150 | tt | 117.9 |
+| input noise from 10 Hz to 10 kHz, model (pA), stretch | ≤ 15 | tt, ss_cold, ff_hot | 19.9, 17.4, 22.8, missed |
 
-The model's input noise at 5 kHz is within 0.16 dB of the transistors' at
+The model's input noise at 5 kHz is within 0.24 dB of the transistors' at
 every corner (row model_noise, at most 2 dB), and its bandwidth within 4.1 %.
 
 Each drawn block also has its own configuration, which checks DRC and LVS
@@ -174,6 +177,15 @@ corner (`build/signoff/distia/spec/model/CORNER/command.log`). The planted
 fault `tests/faults/rd_short.patch` types Rd's length a decade short, and
 the zt_5k row falls to 7.5 MΩ at tt, so signoff catches it.
 
+Every whole-circuit bench starts warm. `benches/warm_start.py` sweeps the
+supply up from 0 V in an ngspice of its own, and the bench's deck is loaded
+again with every node's voltage from the top of the sweep as a nodeset, so
+each operating point converges in its first Newton iteration. The post script
+of every bench refuses a run in which an operating point fell back to
+ngspice's transient one. `make op_mismatch` runs the ac bench on the 8
+mismatch samples at ss_cold and prints FB − DL and the convergence of each
+(`doc/long_runs.rst`).
+
 Every row that is not met, and every part not built yet, is listed in
 `signoff/pending` with its reason. Rows that three recorded attempts did not
 meet carry the records in `doc/attempts`. `doc/budget.rst` splits the noise
@@ -193,7 +205,9 @@ On a fresh machine, from the project's root:
     make test    # measurement tests, then signoff run on every configuration
 
 `make sim` ends by naming the benches with a missed row, and exits non-zero
-while any row is missed at tt (today the light-step recovery).
+while any row is missed at tt. Today two benches miss a row there: the
+recovery bench (recovery_light, 147 ms) and the loop bench (fb_leakage, which
+the sign-off judges at ff_hot alone and which reads 0.35 pA at tt).
 
 `.ci/run` installs what the project uses and then runs `make test`. The
 Python packages go into a virtual environment in `build/venv`, which the
