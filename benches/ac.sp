@@ -71,10 +71,10 @@ print vdd_gain vdd_gain_1k
 
 else
 
-* Sweep the supply up from 0 V, each point from the last, write every node's
-* voltage at the top, and load this deck again with them as nodesets. A cold
-* operating point at ss_cold fell back to a transient one with every stepping
-* method once the release delay was in the circuit.
+* Sweep the supply up from 0 V in an ngspice of its own, each point from the
+* last, and load this deck again with every node's voltage at the top as a
+* nodeset (benches/warm_start.py). Once the release delay was in the circuit,
+* a cold operating point at ss_cold fell back to a transient one here.
 set warm_start
 shell python3 $ROOT/benches/warm_start.py
 source warm.sp

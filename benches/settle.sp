@@ -21,9 +21,9 @@ vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
 rpd pd_drive pd 1k
 
 * Allow 500 iterations for the operating point and for each step of source
-* stepping, and skip gmin stepping, as the other benches of the whole circuit. The tighter
-* abstol of the transient is set after the operating point, which does not
-* converge with it.
+* stepping, and skip gmin stepping, as the other benches of the whole
+* circuit. The power-up tightens abstol only for its own transient, because
+* an operating point did not converge with it.
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
 if $?warm_start

@@ -21,8 +21,7 @@ rsettle settle_drive settle 1k
 vpd pd_drive 0 dc 0 pulse(0 0 0 10n 10n 1 2)
 rpd pd_drive pd 1k
 
-* Go from the first iteration straight to source stepping, as the other
-* benches of the whole circuit
+* Skip gmin stepping, as the other benches of the whole circuit
 .options method=gear reltol=1e-4 gmin=1e-15 itl1=500 itl2=500 gminsteps=0
 .control
 if $?warm_start

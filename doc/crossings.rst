@@ -223,7 +223,8 @@ between 16 and 26 ms at every crossing.
 Release delay
 -------------
 
-``benches/blocks/settle_delay.sp`` runs the settle cell with the bias core,
+``benches/blocks/settle_delay.sp`` runs the settle cell with the bias core
+from the schematic netlists,
 FAST loaded by the pseudo-resistor's switch gates. It prints the delay from
 SETTLE falling to FAST falling, the same after a 100 µs SETTLE pulse and
 after a 1 ms PD pulse, the timing current with SETTLE high and the reset
