@@ -1,7 +1,7 @@
 # distia build
 
 CELLS := bias_gm inbias cgstage ota capfb pseudores buffer settle
-BENCHES := ac noise swing idle pulse loop startup rd recovery settle settle_light power_down
+BENCHES := ac noise swing swing_bcs idle pulse loop startup rd recovery settle settle_light power_down
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/cells/%.spice)

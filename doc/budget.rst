@@ -126,7 +126,8 @@ runs did not make.
 The 0.36u/92u Rd made the noise at 1 kHz worse, because its larger gate
 current needs a wider servo tail, and it left VRD at 117 mV at ff_hot and
 1.08 V. The lowest OUT of the pulse bench at ss_cold, with 11 nA of light, is
-0.127 V (signoff run), 27 mV above the buffer sink's 0.1 V.
+0.166 V (signoff run with the 20u/2u follower), 13 mV above the buffer sink's
+saturation voltage of 0.153 V (``buffer_op.sp`` at ss_cold).
 
 .. list-table:: I_B and Rd, ``rd`` bench and model bench in the signoff run
    :header-rows: 1

@@ -59,9 +59,15 @@ Every block works at every crossing, and every figure meets its limit.
 AO − FB, the DC voltage across the pseudo-resistor, is largest at ff_cold,
 42 mV against the ±50 mV of the ``ao_fb`` row. The case is kept as the row
 ``ao_fb_ff_cold`` in ``signoff/distia.toml``, at ff with bcs passives, 0 °C
-and 1.08 V, which the signoff run meets at 41.3 mV with the drawn blocks
+and 1.08 V, which the signoff run meets at 41.6 mV with the drawn blocks
 extracted. VRD's headroom at ss, 70 °C and 1.08 V is kept as the row
-``vrd_headroom_ss_hot``, which the signoff run meets at 122.5 mV.
+``vrd_headroom_ss_hot``, which the signoff run meets at 123.6 mV.
+
+The decks below hold no swing. OUT sits lowest at ss with bcs passives under
+DC light, where the swing once reached the buffer sink's triode region, so
+swing and THD under 10 nA of light there are kept as the rows
+``swing_ss_bcs`` and ``thd_ss_bcs`` at 0 and 70 °C. The signoff run meets
+them at 0.33 and 0.21 % of THD with the drawn blocks extracted.
 
 .. list-table:: Whole circuit, ``distia_op.sp`` with no light (V)
    :header-rows: 1
@@ -74,47 +80,47 @@ extracted. VRD's headroom at ss, 70 °C and 1.08 V is kept as the row
      - AO − FB (mV)
      - OUT
    * - ss_hot
-     - 0.122
-     - 0.618
-     - 0.611
-     - 0.617
+     - 0.124
+     - 0.615
+     - 0.608
+     - 0.614
      - 6
-     - 0.351
+     - 0.411
    * - ff_cold
-     - 0.246
-     - 0.663
-     - 0.657
-     - 0.699
+     - 0.280
+     - 0.669
+     - 0.664
+     - 0.706
      - 42
-     - 0.446
+     - 0.508
    * - tt_cold
-     - 0.230
-     - 0.640
-     - 0.634
-     - 0.650
-     - 16
-     - 0.378
-   * - tt_hot
-     - 0.140
+     - 0.243
      - 0.641
      - 0.635
-     - 0.650
+     - 0.651
+     - 16
+     - 0.431
+   * - tt_hot
+     - 0.158
+     - 0.643
+     - 0.636
+     - 0.652
      - 15
-     - 0.404
+     - 0.473
    * - ss_bcs
-     - 0.142
-     - 0.595
-     - 0.589
-     - 0.594
+     - 0.154
+     - 0.591
+     - 0.585
+     - 0.590
      - 5
-     - 0.291
+     - 0.338
    * - ff_wcs
-     - 0.260
-     - 0.694
-     - 0.688
-     - 0.713
-     - 25
-     - 0.496
+     - 0.310
+     - 0.700
+     - 0.693
+     - 0.719
+     - 26
+     - 0.570
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -134,75 +140,75 @@ extracted. VRD's headroom at ss, 70 °C and 1.08 V is kept as the row
    * - ss_hot
      - 1.14
      - 1.19
-     - 25.5
-     - 187
+     - 25.8
+     - 206
      - 4.99
      - 3.89
      - 76.5
      - 24.00
-     - 23.2
+     - 23.1
      - 0.14
-     - 0.874
+     - 0.881
    * - ff_cold
      - 1.16
-     - 1.14
-     - 14.1
-     - 204
+     - 1.16
+     - 16.8
+     - 214
      - 5.22
      - 4.71
      - 78.5
      - 24.00
      - 23.6
      - 1.02
-     - 0.885
+     - 0.892
    * - tt_cold
      - 1.03
-     - 1.18
-     - 20.9
-     - 237
+     - 1.19
+     - 22.4
+     - 251
      - 5.28
      - 4.72
      - 78.1
      - 24.00
      - 23.5
      - 0.40
-     - 0.882
+     - 0.890
    * - tt_hot
      - 1.27
-     - 1.16
-     - 12.7
-     - 172
+     - 1.17
+     - 13.8
+     - 179
      - 4.95
      - 3.90
      - 76.8
      - 24.00
      - 21.6
      - 0.36
-     - 0.876
+     - 0.883
    * - ss_bcs
      - 1.22
-     - 1.18
-     - 37.5
-     - 288
+     - 1.20
+     - 39.9
+     - 303
      - 5.32
      - 4.98
      - 77.9
      - 24.00
-     - 17.8
+     - 17.7
      - 0.14
-     - 0.879
+     - 0.888
    * - ff_wcs
      - 1.09
-     - 1.15
-     - 9.3
-     - 138
+     - 1.18
+     - 12.1
+     - 131
      - 4.87
      - 3.74
      - 77.1
      - 24.00
      - 17.0
      - 0.67
-     - 0.879
+     - 0.885
 
 The core current comes from ``bias_gm_op.sp``. Rd's ratio, the servo's tail
 and the sink margin (V(IN) above the sink's saturation voltage) come from
@@ -218,7 +224,7 @@ because their V_SG is largest there. Together with the OTA's own gate
 current on FB and the stack's 24 GΩ, it sets AO − FB at ff_cold.
 
 With C1 at 1.0 pF (four cap_cmim units), the pseudo-resistor's R·C1 stays
-between 16 and 26 ms at every crossing.
+between 16 and 25 ms at every crossing.
 
 Release delay
 -------------
@@ -228,11 +234,7 @@ from the schematic netlists,
 FAST loaded by the pseudo-resistor's switch gates. It prints the delay from
 SETTLE falling to FAST falling, the same after a 100 µs SETTLE pulse and
 after a 1 ms PD pulse, the timing current with SETTLE high and the reset
-switch's leakage with the timer running and its keeper off. These come from
-``make crossings`` after the release delay was added. The tables of the other
-blocks above were not updated from that run. The tables above predate Rd's
-replica sink on SINKG and the delay, so rerun ``make crossings`` for the
-current figures of the other blocks.
+switch's leakage with the timer running and its keeper off.
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ distia datasheet
 distia is a low-noise photocurrent front end for the optical channel of a
 wearable PPG chip, in IHP SG13G2 with sg13_lv MOS devices. You place it next
 to an on-chip photodiode. It turns the photocurrent into a voltage with about
-104 MΩ of transimpedance at 5 kHz and 118 fA/√Hz of input noise there, at
+105 MΩ of transimpedance at 5 kHz and 118 fA/√Hz of input noise there, at
 typical conditions, from 13.9 µA. It has no trim.
 
 The photocurrent enters the source of a common-gate device M1, whose drain
@@ -53,7 +53,7 @@ Ports
        light besides the dark current
    * - OUT
      - output
-     - into up to 2 pF, quiescent 0.31 V (ss_cold), 0.48 V (tt) and 0.65 V
+     - into up to 2 pF, quiescent 0.36 V (ss_cold), 0.54 V (tt) and 0.73 V
        (ff_hot), from the recovery bench's operating points in the signoff run
    * - SETTLE
      - input
@@ -83,7 +83,9 @@ Operating conditions
 
 The three corners are tt (tt MOS, 1.2 V, 27 °C), ss_cold (ss MOS, 1.08 V,
 0 °C, wcs passives) and ff_hot (ff MOS, 1.32 V, 70 °C, bcs passives). Swing
-and THD are taken at 1.08 V at each corner.
+and THD are taken at 1.08 V at each corner. They are also taken under 10 nA
+of DC light at ss MOS with bcs passives, 1.08 V, 0 and 70 °C, where OUT sits
+lowest.
 
 Control pins
 ------------
@@ -112,7 +114,7 @@ Control pins
      - normal operation
 
 Drive SETTLE high while VDD ramps and hold it for 10 ms after VDD is within
-range, then take it low. The OTA loop keeps 77.9° of margin or more with
+range, then take it low. The OTA loop keeps 78.0° of margin or more with
 SETTLE high (loop bench, signoff run), and no switch touches FB or shorts C1.
 
 The release has two phases. SETTLE's fall ends the bypass of the bias filters
@@ -143,15 +145,15 @@ times the reset switch's leakage (row ``delay_timing_ratio``, at least 10).
      - 3.5
    * - OUT within 5 mV after SETTLE falls, dark (ms)
      - 7.7
-     - 24.4
+     - 24.5
      - 20.6
    * - OUT within 5 mV after SETTLE falls, 10 nA of light (ms)
-     - 45.1
-     - 28.6
-     - 21.4
+     - 45.3
+     - 28.8
+     - 21.5
    * - OUT within 5 mV after SETTLE falls after a wake-up (ms)
      - 7.7
-     - 24.4
+     - 24.5
      - 20.6
 
 The figures come from the settle and power-down benches of the signoff run,
@@ -159,8 +161,8 @@ core extracted. At the crossings of the ranges the delay lies between 3.65
 and 7.67 ms (``benches/blocks/settle_delay.sp``, schematic, see
 ``doc/crossings.rst``). When FAST falls, OUT steps by the figure above within
 50 µs. SETTLE's own fall moves OUT too, as the bypass ends and its switches
-release their charge: by 3.5 mV at tt, 4.5 mV at ss_cold and 15.7 mV at
-ff_hot over the next 50 µs in the dark, and by up to 17.2 mV at ff_hot under
+release their charge: by 3.5 mV at tt, 4.6 mV at ss_cold and 15.7 mV at
+ff_hot over the next 50 µs in the dark, and by up to 17.3 mV at ff_hot under
 light, read from the same runs' records. The fast mode removes that move
 before FAST falls. Count the delay in your SETTLE timing: OUT is
 settled to 5 mV at most 50 ms after SETTLE falls at every corner. With 2 ms of
@@ -202,25 +204,25 @@ revision.
      - Max
    * - Transimpedance at 5 kHz (MΩ)
      - ≥ 50
-     - 114.7
-     - 104.1
-     - 99.5
-     - 99.5
-     - 114.7
+     - 115.7
+     - 104.9
+     - 100.0
+     - 100.0
+     - 115.7
    * - Transimpedance at 5 kHz, model (MΩ)
      -
-     - 114.4
-     - 103.9
-     - 99.3
-     - 99.3
-     - 114.4
+     - 115.5
+     - 104.7
+     - 99.7
+     - 99.7
+     - 115.5
    * - Transimpedance with 10 nA of DC light (MΩ)
      - 50 to 150
-     - 137.3
-     - 116.6
-     - 107.5
-     - 107.5
-     - 137.3
+     - 138.7
+     - 117.6
+     - 108.1
+     - 108.1
+     - 138.7
    * - Bandwidth with the 1 pF photodiode (kHz)
      - ≥ 50
      - 109
@@ -273,38 +275,38 @@ revision.
    * - Swing at 1 kHz and 1.08 V (mVpp)
      - ≥ 300
      - 322
-     - 322
+     - 321
      - 321
      - 321
      - 322
    * - THD of that swing (%)
      - ≤ 1
-     - 0.36
-     - 0.27
-     - 0.25
-     - 0.25
-     - 0.36
+     - 0.44
+     - 0.35
+     - 0.35
+     - 0.35
+     - 0.44
    * - Transimpedance of light pulses (MΩ)
      - ≥ 50
-     - 134.9
-     - 115.7
-     - 104.7
-     - 104.7
-     - 134.9
+     - 138.7
+     - 116.8
+     - 105.4
+     - 105.4
+     - 138.7
    * - OTA loop phase margin (°)
      - ≥ 60
-     - 74.0
+     - 74.1
      - 73.1
-     - 72.0
-     - 72.0
-     - 74.0
+     - 72.1
+     - 72.1
+     - 74.1
    * - Worst gain from VDD to OUT, 100 Hz to 10 kHz
      - ≤ 2
-     - 0.90
-     - 0.96
-     - 1.03
-     - 0.90
-     - 1.03
+     - 0.91
+     - 0.97
+     - 1.04
+     - 0.91
+     - 1.04
    * - Start-up of the bias core after a 1 µs ramp (µs)
      - ≤ 100
      - 8.58
@@ -336,26 +338,31 @@ revision.
 
 The swing row sets its own amplitude for about 320 mVpp. ``make swing_max``
 raises it until THD reaches 1 %, see ``doc/long_runs.rst``. Over eight
-fixed-seed mismatch samples at tt, Zt at 5 kHz is at least 96.4 MΩ, THD at
-1.08 V at most 0.31 %, AO − FB at most 17.3 mV, and the quiescent OUT
-spreads with a sigma of 6.3 mV over sixteen samples.
+fixed-seed mismatch samples at tt, Zt at 5 kHz is at least 99.7 MΩ, THD at
+1.08 V at most 0.42 %, AO − FB at most 17.3 mV, and the quiescent OUT
+spreads with a sigma of 6.4 mV over sixteen samples.
 
 DC light
 --------
 
 DC light up to 10 nA leaves the signal path working. With 10 nA, Zt at 5 kHz
-rises by 7 to 19 %, because Rd's small-signal resistance grows with its
+rises by 8 to 20 %, because Rd's small-signal resistance grows with its
 drop, and the bandwidth stays above 100 kHz (ac bench, signoff run). The pseudo-resistor absorbs the
 DC level, so OUT carries the signal and not the light level, but it gets
 there slowly after a step (see Recovery).
+
+OUT's quiescent level falls with the light, by Rd's drop, and sits lowest at
+ss MOS with bcs passives. There, at 1.08 V and under 10 nA, OUT still swings
+319.6 mVpp with 0.33 % THD at 0 °C and 318.2 mVpp with 0.21 % at 70 °C
+(``swing_bcs`` bench, signoff run).
 
 Recovery
 --------
 
 After power-up with SETTLE held for 10 ms, OUT comes within 5 mV of its final
-level 34 ms after the supply ramp at tt, 18 ms at ss_cold and 31 ms at
+level 35 ms after the supply ramp at tt, 18 ms at ss_cold and 31 ms at
 ff_hot. After a 0 to 10 nA light step, which does not start the fast mode,
-it takes 147 ms at tt, 167 ms at ss_cold and 78 ms at ff_hot (recovery bench,
+it takes 148 ms at tt, 168 ms at ss_cold and 78 ms at ff_hot (recovery bench,
 signoff run, core extracted). Allow a settling time of this order in your
 system after a large change of light.
 
@@ -382,9 +389,9 @@ corner (``build/signoff/distia/spec/model/CORNER/command.log``).
      - −0.04
      - +0.24
    * - Zt at 5 kHz, model (transistors) (MΩ)
-     - 114.4 (114.7)
-     - 103.9 (104.1)
-     - 99.3 (99.5)
+     - 115.5 (115.7)
+     - 104.7 (104.9)
+     - 99.7 (100.0)
    * - Bandwidth, model (transistors) (kHz)
      - 108 (109)
      - 118 (121)
@@ -399,7 +406,7 @@ corner (``build/signoff/distia/spec/model/CORNER/command.log``).
      - 48 / 29 / 20
 
 With Rd's length typed a decade short (the planted fault
-``tests/faults/rd_short.patch``), Zt at tt falls to 7.5 MΩ and the zt_5k row
+``tests/faults/rd_short.patch``), Zt at tt falls to 7.7 MΩ and the zt_5k row
 catches it.
 
 Area
@@ -494,7 +501,7 @@ Not met
      - Why
    * - Recovery after a light step
      - ≤ 100 ms
-     - 78 ms at ff_hot, 147 ms at tt, 167 ms at ss_cold
+     - 78 ms at ff_hot, 148 ms at tt, 168 ms at ss_cold
      - no detector starts the fast mode without SETTLE
    * - DC current into FB
      - ≤ 0.1 pA at ff_hot

@@ -591,6 +591,61 @@ SINKG and SINKRG sit 4.6 and 2.3 mV below their levels in operation, because
 both are charged through the femtoamp filter diodes, and the tie switches do
 not change that.
 
+THD over 1 % at ss with bcs passives under light
+------------------------------------------------
+
+At ss MOS with bcs passives, 1.08 V and 70 °C, 10 nA of DC light put THD at
+OUT at 1.86 % for 310 mVpp, while the ss_cold corner met its row at 0.36 %
+(bench ``swing_bcs``, ``signoff sim`` with the core extracted). The lower
+rppd raises the bias currents, which lowers DL, AO and OUT and adds to the
+follower's V_GS, and the light's drop across Rd comes on top. OUT sat at
+0.253 V, so the bottom of the swing reached 0.1 V, where the buffer's
+2u/4u sink, biased from VBN, had left saturation (V_DS,sat 0.216 V,
+operating point of a scratch copy of the swing deck, schematic). AO itself
+stayed near 0.4 %.
+
+The follower is now 20u/2u instead of 10u/4u. With W/L 10 in the same gate
+area it works in weak inversion and its V_GS is about 65 mV smaller, so OUT
+sits higher by that much and the swing stays above the sink's saturation.
+These scratch runs of the swing deck at 10 nA, ``scripts/block_sim`` at
+``ss_bcs_hot``, schematic, chose the size:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower
+     - OUT quiescent (V)
+     - THD at OUT (%)
+   * - 10u/4u
+     - 0.261
+     - 1.62
+   * - 20u/2u
+     - 0.328
+     - 0.20
+   * - 20u/4u
+     - 0.314
+     - 0.31
+   * - 40u/2u
+     - 0.370
+     - 0.29
+   * - 10u/2u
+     - 0.282
+     - 0.83
+
+A sink of lower current density on a bias branch of its own gave 1.05 %
+alone, and 0.26 % with the 40u/2u follower, so the new branch was not
+needed. With the 20u/2u follower, ``swing_bcs`` reads 0.33 % at 0 °C and
+0.21 % at 70 °C, and at most 0.36 % with 0, 1.6 and 5 nA of light (signoff
+sim, core extracted). The old follower's compression at the bottom of the
+swing had partly cancelled AO's own distortion, so THD at the three
+sign-off corners rose from between 0.25 and 0.36 % to between 0.35 and
+0.44 % (signoff run).
+For the same reason ``make swing_max`` at ff_hot and 1.08 V now holds
+402 mVpp and passes 1 % at 480 mVpp, where it held 480 mVpp at 0.73 % before.
+AO itself reads 0.97 % at that swing, so the old margin came from the
+cancellation. Alone, the wider follower leaks 0.30 µA at ff_hot with no gate
+voltage, and the PMOS in its drain keeps the power-down current at 83.9 nA.
+
 Bench slips met on the way
 --------------------------
 

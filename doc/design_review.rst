@@ -4,7 +4,7 @@ Design review
 The plan of distia was reviewed before any circuit was drawn, and a second
 review of the plan added two cases. A third review, after the first
 circuit, added findings 13 to 23, a fourth, after the extracted core,
-findings 24 to 30, and a fifth, after SETTLE and PD, findings 31 to 37. Each finding below is kept with its
+findings 24 to 30, and a fifth, after SETTLE and PD, findings 31 to 37. Finding 38 came from a run at a crossing of the ranges. Each finding below is kept with its
 failing case, its severity, the fix that was made and the bench or run that
 covers it. The "Status" column says whether that run exists now or comes with
 later work. Row and bench names are those of ``signoff/distia.toml``.
@@ -362,3 +362,10 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - the low range's swing bench at every corner and its THD on the 8
        mismatch samples
      - not built, the second gain range is listed in ``signoff/pending``
+   * - 38
+     - ss, bcs passives, 1.08 V, 70 °C and 10 nA of light put OUT's swing
+       into the buffer sink's triode region, THD 1.86 %.
+     - serious
+     - A 20u/2u follower lifts OUT by 65 mV.
+     - rows ``swing_ss_bcs`` and ``thd_ss_bcs`` at 0 and 70 °C
+     - built, THD at most 0.33 %

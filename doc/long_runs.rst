@@ -29,27 +29,28 @@ first peak whose THD passes 1 %. The run took about 6 minutes on 3 workers.
      - First swing over 1 % (mVpp)
      - THD there (%)
    * - tt (1.08 V, 27 °C)
-     - 562
-     - 0.61
-     - 628
-     - 1.58
+     - 567
+     - 0.86
+     - 639
+     - 1.74
    * - ss_cold
-     - 481
-     - 0.62
-     - 554
-     - 1.48
+     - 566
+     - 0.66
+     - 641
+     - 1.08
    * - ff_hot (1.08 V, 70 °C)
+     - 402
+     - 0.54
      - 480
-     - 0.73
-     - 549
-     - 1.95
+     - 1.03
 
 The specification's swing row needs 300 mVpp at 1 % THD, so every corner
-holds it with at least 180 mV to spare. The sweep is coarse, and the largest
-swing at exactly 1 % lies between the two columns. At the rows' own 320 mVpp
-the THD is 0.30, 0.39 and 0.24 % here (tt, ss_cold, ff_hot, schematic, with
-the power-down switches), and 0.26, 0.36 and 0.21 % in the signoff run with
-the core extracted.
+holds it with at least 100 mV to spare. The sweep is coarse, and the largest
+swing at exactly 1 % lies between the two columns. At ff_hot AO itself sets
+the limit. A scratch copy of the deck that also keeps AO read 0.97 % at AO
+for 537 mVpp there, and 0.98 % at OUT for 475 mVpp. At the rows' own 320 mVpp the
+THD is 0.39, 0.47 and 0.38 % here (tt, ss_cold, ff_hot, schematic), and
+0.35, 0.44 and 0.35 % in the signoff run with the core extracted.
 
 Recovery at the crossings
 -------------------------

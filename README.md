@@ -40,7 +40,7 @@ the phase is read from −V(OUT)/I_ph.
 | VDD | supply, 1.08 to 1.32 V |
 | VSS | ground and substrate, photodiode anode |
 | IN | photodiode cathode, 0 to 10 nA of DC light besides the dark current |
-| OUT | output into up to 2 pF, quiescent level 0.48 V at typical (idle bench, signoff run) |
+| OUT | output into up to 2 pF, quiescent level 0.54 V at typical (idle bench, signoff run) |
 | SETTLE | CMOS input on VDD, active high, no internal pull. Hold it high for 10 ms after VDD is within range, and low in operation |
 | PD | CMOS input on VDD, active high, no internal pull. High powers the block down. To wake it, take SETTLE high, then PD low, and take SETTLE low 10 ms after PD |
 
@@ -49,7 +49,7 @@ falls from 14 to 23 GΩ to 43 to 108 MΩ over the corners
 (`benches/blocks/pseudores_iv.sp`, schematic). The four filter diodes of the
 sink and gate bias are bypassed, and the servo that sets Rd's gate gets
 about 1 µA more tail current. No switch
-touches FB or shorts C1, and the OTA loop keeps at least 77.9° of margin in
+touches FB or shorts C1, and the OTA loop keeps at least 78.0° of margin in
 this mode (row `stability_settle`). The release has two phases. SETTLE's fall
 ends the bypass of the bias filters at once, and an on-chip delay holds the
 pseudo-resistor's fast mode 4.1 to 7.7 ms longer, while the sink's gate and
@@ -103,33 +103,33 @@ the sizes.
 
 | Row | Limit | tt | tt model | ss_cold | ss_cold model | ff_hot | ff_hot model |
 |---|---|---|---|---|---|---|---|
-| Zt at 5 kHz (MΩ) | ≥ 50 | 104.1 | 103.9 | 114.7 | 114.4 | 99.5 | 99.3 |
+| Zt at 5 kHz (MΩ) | ≥ 50 | 104.9 | 104.7 | 115.7 | 115.5 | 100.0 | 99.7 |
 | bandwidth (kHz) | ≥ 50 | 121 | 118 | 109 | 108 | 128 | 123 |
 | phase departure, 100 Hz to 5 kHz (°) | ≤ 10 | 4.0 | 4.2 | 3.8 | 3.9 | 6.7 | 7.0 |
 | input noise at 5 kHz (fA/√Hz) | ≤ 250 | 118 | 117 | 107 | 105 | 131 | 135 |
-| swing at 1.08 V (mVpp) | ≥ 300 | 322 |  | 322 |  | 321 |  |
-| THD at 1.08 V (%) | ≤ 1 | 0.27 |  | 0.36 |  | 0.25 |  |
-| pulse Zt (MΩ) | ≥ 50 | 115.7 |  | 134.9 |  | 104.7 |  |
-| OTA loop phase margin (°) | ≥ 60 | 73.1 |  | 74.0 |  | 72.0 |  |
-| OTA loop phase margin with SETTLE high (°) | ≥ 60 | 77.9 |  | 78.7 |  | 79.1 |  |
+| swing at 1.08 V (mVpp) | ≥ 300 | 321 |  | 322 |  | 321 |  |
+| THD at 1.08 V (%) | ≤ 1 | 0.35 |  | 0.44 |  | 0.35 |  |
+| pulse Zt (MΩ) | ≥ 50 | 116.8 |  | 138.7 |  | 105.4 |  |
+| OTA loop phase margin (°) | ≥ 60 | 73.1 |  | 74.1 |  | 72.1 |  |
+| OTA loop phase margin with SETTLE high (°) | ≥ 60 | 78.0 |  | 78.7 |  | 79.1 |  |
 | start-up after a 1 µs ramp (µs) | ≤ 100 | 7.90 |  | 8.58 |  | 7.81 |  |
-| Zt with 10 nA of light (MΩ) | 50 to 150 | 116.6 |  | 137.3 |  | 107.5 |  |
+| Zt with 10 nA of light (MΩ) | 50 to 150 | 117.6 |  | 138.7 |  | 108.1 |  |
 | bandwidth with 10 nA of light (kHz) | ≥ 50 | 121 |  | 105 |  | 130 |  |
-| worst gain from VDD to OUT, 100 Hz to 10 kHz | ≤ 2 | 0.96 |  | 0.90 |  | 1.03 |  |
+| worst gain from VDD to OUT, 100 Hz to 10 kHz | ≤ 2 | 0.97 |  | 0.91 |  | 1.04 |  |
 | Rd's r/R_DC | ≤ 1.4 | 1.16 |  | 1.21 |  | 1.12 |  |
 | M1 V_DS at 1.08 V (mV) | ≥ 150 | 320 |  | 307 |  | 295 |  |
 | VRD at 1.08 V (mV) | ≥ 100 | 209 |  | 208 |  | 213 |  |
 | AO − FB (mV) | ±50 | 16.9 |  | 5.7 |  | 28.2 |  |
 | servo phase margin (°) | ≥ 60 | 95.8 |  | 93.8 |  | 101.4 |  |
 | input noise at 1 kHz (fA/√Hz) | ≤ 250 | 195 | 181 | 164 | 152 | 244 | 220 |
-| settling after SETTLE falls (ms) | ≤ 50 | 24.4 |  | 7.7 |  | 20.6 |  |
-| settling after SETTLE falls, 10 nA of light (ms) | ≤ 50 | 28.6 |  | 45.1 |  | 21.4 |  |
+| settling after SETTLE falls (ms) | ≤ 50 | 24.5 |  | 7.7 |  | 20.6 |  |
+| settling after SETTLE falls, 10 nA of light (ms) | ≤ 50 | 28.8 |  | 45.3 |  | 21.5 |  |
 | release delay from SETTLE falling to FAST falling (ms) |  | 5.69 |  | 7.67 |  | 4.11 |  |
 | step of OUT as FAST falls (mV) | ≤ 20 | 6.4 |  | 5.6 |  | 3.5 |  |
-| recovery after power-up with SETTLE (ms) | ≤ 100 | 34.4 |  | 17.7 |  | 30.6 |  |
-| recovery after a light step (ms) | ≤ 100 | 147, missed |  | 167, missed |  | 78.0 |  |
+| recovery after power-up with SETTLE (ms) | ≤ 100 | 34.5 |  | 17.7 |  | 30.6 |  |
+| recovery after a light step (ms) | ≤ 100 | 148, missed |  | 168, missed |  | 78.1 |  |
 | OUT in power-down (mV) | ±50 | 0.0002 |  | 0.0000 |  | 0.010 |  |
-| settling after a wake-up (ms) | ≤ 50 | 24.4 |  | 7.7 |  | 20.6 |  |
+| settling after a wake-up (ms) | ≤ 50 | 24.5 |  | 7.7 |  | 20.6 |  |
 
 After a 1 ms ramp the core has settled before the supply reaches 90 %, so
 the start-up row reads 0 there at every corner. Some rows hold at one corner
@@ -143,16 +143,18 @@ or in mismatch samples only.
 | DC current into FB (pA) | ≤ 0.1 | ff_hot | 1.30, missed |
 | servo tail over gate currents | ≥ 5 | ff_hot | 9.06 |
 | AO − FB (mV) | ±50 | ff, 0 °C, 1.08 V, bcs | 41.6 |
-| VRD (mV) | ≥ 100 | ss, 70 °C, 1.08 V, wcs | 123.7 |
-| THD at 1.08 V, worst of 8 samples (%) | ≤ 1 | tt | 0.35 |
-| Zt at 5 kHz, lowest of 8 samples (MΩ) | ≥ 50 | tt | 99.0 |
+| VRD (mV) | ≥ 100 | ss, 70 °C, 1.08 V, wcs | 123.6 |
+| swing under 10 nA of light (mVpp) | ≥ 300 | ss, 0 and 70 °C, 1.08 V, bcs | 319.6, 318.2 |
+| THD of that swing (%) | ≤ 1 | ss, 0 and 70 °C, 1.08 V, bcs | 0.33, 0.21 |
+| THD at 1.08 V, worst of 8 samples (%) | ≤ 1 | tt | 0.42 |
+| Zt at 5 kHz, lowest of 8 samples (MΩ) | ≥ 50 | tt | 99.7 |
 | AO − FB, largest of 8 samples (mV) | ±50 | tt | 17.3 |
 | quiescent OUT, sigma of 16 samples (mV), stretch | ≤ 10 | tt | 6.43 |
 | input noise at 5 kHz (fA/√Hz), stretch | ≤ 150 | tt | 117.9 |
 | input noise from 10 Hz to 10 kHz, model (pA), stretch | ≤ 15 | tt, ss_cold, ff_hot | 19.9, 17.4, 22.8, missed |
 
 The model's input noise at 5 kHz is within 0.24 dB of the transistors' at
-every corner (row model_noise, at most 2 dB), and its bandwidth within 4.1 %.
+every corner (row model_noise, at most 2 dB), and its bandwidth within 4.2 %.
 
 Each drawn block also has its own configuration, which checks DRC and LVS
 and one row on the block alone, from its extracted layout. All three end in
@@ -175,7 +177,7 @@ parameters, one function a quantity with its formula. You can use it in
 system simulation with parameters from the `model` bench's log at your
 corner (`build/signoff/distia/spec/model/CORNER/command.log`). The planted
 fault `tests/faults/rd_short.patch` types Rd's length a decade short, and
-the zt_5k row falls to 7.5 MΩ at tt, so signoff catches it.
+the zt_5k row falls to 7.7 MΩ at tt, so signoff catches it.
 
 Every whole-circuit bench starts warm. `benches/warm_start.py` sweeps the
 supply up from 0 V in an ngspice of its own, and the bench's deck is loaded
@@ -206,7 +208,7 @@ On a fresh machine, from the project's root:
 
 `make sim` ends by naming the benches with a missed row, and exits non-zero
 while any row is missed at tt. Today two benches miss a row there: the
-recovery bench (recovery_light, 147 ms) and the loop bench (fb_leakage, which
+recovery bench (recovery_light, 148 ms) and the loop bench (fb_leakage, which
 the sign-off judges at ff_hot alone and which reads 0.35 pA at tt).
 
 `.ci/run` installs what the project uses and then runs `make test`. The
