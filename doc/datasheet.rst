@@ -354,7 +354,7 @@ there slowly after a step (see Recovery).
 OUT's quiescent level falls with the light, by Rd's drop, and sits lowest at
 ss MOS with bcs passives. There, at 1.08 V and under 10 nA, OUT still swings
 319.6 mVpp with 0.33 % THD at 0 °C and 318.2 mVpp with 0.21 % at 70 °C
-(``swing_bcs`` bench, signoff run).
+(``swing_bcs`` bench, signoff run, core extracted).
 
 Recovery
 --------

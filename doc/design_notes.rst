@@ -602,7 +602,7 @@ follower's V_GS, and the light's drop across Rd comes on top. OUT sat at
 0.253 V, so the bottom of the swing reached 0.1 V, where the buffer's
 2u/4u sink, biased from VBN, had left saturation (V_DS,sat 0.216 V,
 operating point of a scratch copy of the swing deck, schematic). AO itself
-stayed near 0.4 %.
+stayed near 0.4 % in that scratch run.
 
 The follower is now 20u/2u instead of 10u/4u. With W/L 10 in the same gate
 area it works in weak inversion and its V_GS is about 65 mV smaller, so OUT
@@ -635,15 +635,17 @@ These scratch runs of the swing deck at 10 nA, ``scripts/block_sim`` at
 A sink of lower current density on a bias branch of its own gave 1.05 %
 alone, and 0.26 % with the 40u/2u follower, so the new branch was not
 needed. With the 20u/2u follower, ``swing_bcs`` reads 0.33 % at 0 °C and
-0.21 % at 70 °C, and at most 0.36 % with 0, 1.6 and 5 nA of light (signoff
-sim, core extracted). The old follower's compression at the bottom of the
+0.21 % at 70 °C (signoff run, core extracted). A scratch copy of the bench
+with the light as a parameter read at most 0.36 % with 0, 1.6 and 5 nA, and
+a second copy with wcs passives read at most 0.65 % at ff, 1.08 V, 0 and
+70 °C, dark and under 10 nA (``signoff sim``, core extracted). The old follower's compression at the bottom of the
 swing had partly cancelled AO's own distortion, so THD at the three
 sign-off corners rose from between 0.25 and 0.36 % to between 0.35 and
 0.44 % (signoff run).
-For the same reason ``make swing_max`` at ff_hot and 1.08 V now holds
-402 mVpp and passes 1 % at 480 mVpp, where it held 480 mVpp at 0.73 % before.
-AO itself reads 0.97 % at that swing, so the old margin came from the
-cancellation. Alone, the wider follower leaks 0.30 µA at ff_hot with no gate
+For the same reason ``make swing_max`` at ff_hot and 1.08 V (schematic) now
+holds 402 mVpp and passes 1 % at 480 mVpp, where it held 480 mVpp at 0.73 %
+before. A scratch copy of its deck that also keeps AO read 0.97 % at AO for
+475 mVpp at OUT, so the old margin came from the cancellation. Alone, the wider follower leaks 0.30 µA at ff_hot with no gate
 voltage, and the PMOS in its drain keeps the power-down current at 83.9 nA.
 
 Bench slips met on the way

@@ -368,4 +368,4 @@ later work. Row and bench names are those of ``signoff/distia.toml``.
      - serious
      - A 20u/2u follower lifts OUT by 65 mV.
      - rows ``swing_ss_bcs`` and ``thd_ss_bcs`` at 0 and 70 °C
-     - built, THD at most 0.33 %
+     - built, THD at most 0.33 % (signoff run, core extracted)

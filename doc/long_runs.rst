@@ -47,9 +47,10 @@ first peak whose THD passes 1 %. The run took about 6 minutes on 3 workers.
 The specification's swing row needs 300 mVpp at 1 % THD, so every corner
 holds it with at least 100 mV to spare. The sweep is coarse, and the largest
 swing at exactly 1 % lies between the two columns. At ff_hot AO itself sets
-the limit. A scratch copy of the deck that also keeps AO read 0.97 % at AO
-for 537 mVpp there, and 0.98 % at OUT for 475 mVpp. At the rows' own 320 mVpp the
-THD is 0.39, 0.47 and 0.38 % here (tt, ss_cold, ff_hot, schematic), and
+the limit. A scratch copy of the deck that also keeps AO, with 2.3 nA of DC
+light, read 0.97 % at AO for 537 mVpp and 0.98 % at OUT for 475 mVpp
+(schematic). At the rows' own 320 mVpp the THD is 0.39, 0.47 and 0.38 % here
+(tt, ss_cold, ff_hot, schematic), and
 0.35, 0.44 and 0.35 % in the signoff run with the core extracted.
 
 Recovery at the crossings
